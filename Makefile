@@ -1,0 +1,46 @@
+# DIETRA: 4-bit current-mode flash ADC on SKY130.
+#   make          build every netlist from source, then run the whole circuit at the
+#                 typical corner (function bench, I_REF 5 and 20 uA) and print its codes
+#   make netlists leaf netlists (xschem), the array, the encoder (Yosys -> kit cells)
+#   make test     what CI runs: the measurement tests, then `signoff run` whole
+#   make signoff  `signoff run signoff/dietra.toml` alone
+# Run from the repository root. Everything generated goes under build/.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+include mk/xschem.mk
+include mk/encoder.mk
+
+.PHONY: all netlists typical test signoff unit-tests clean
+all: typical
+
+netlists: xschem build/logic/dietra_encoder.spice array-check
+
+# The array's netlist is committed with its generator; this fails if they differ.
+.PHONY: array-check
+array-check:
+	@python3 scripts/gen_array.py build/dietra_array.check.spice
+	@cmp -s build/dietra_array.check.spice cells/dietra_array.spice || \
+	  { echo "cells/dietra_array.spice differs from scripts/gen_array.py's output: run python3 scripts/gen_array.py"; exit 1; }
+
+# The main job: the whole circuit converts a staircase up and down at the typical corner.
+typical: netlists
+	@for i in 5u 20u; do \
+	  signoff sim signoff/dietra.toml function --corner tt --at iref=$$i --out build/typical_$$i > build/typical_$$i.log 2>&1; \
+	  echo "== function, tt, I_REF $$i"; \
+	  grep -hE '^(level|code_errors|iref_err_pct)' build/typical_$$i/spec/function/*/run.log || { cat build/typical_$$i.log; exit 1; }; \
+	done
+
+unit-tests: netlists
+	python3 tests/run_tests.py
+
+signoff: netlists
+	signoff run signoff/dietra.toml
+
+test: unit-tests signoff
+	@echo "== signoff/pending (open items, printed by CI)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+* DIETRA core: input diode and N:1 turnaround, comparator array, 15 gain stages.
+* Ports: ANODE (SiPM anode, current in), IREF (reference current in, 1 LSB), T0..T14
+* (thermometer, T[k] high when I_in > (k + 0.5) I_REF), VDD, VSS.
+* Leaf netlists come from xschem (make netlists them into build/xschem/).
+.include ../build/xschem/dietra_input.spice
+.include ../build/xschem/dietra_copy.spice
+.include ../build/xschem/dietra_unit.spice
+.include ../build/xschem/dietra_gain.spice
+.include dietra_array.spice
+
+.subckt dietra_core ANODE IREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 VDD VSS
+* input: MNI diode, MNM = 4 x MNI, MPD = 4 copies wide; PB drives the 15 copies
+XIN ANODE PB VDD VSS dietra_input
+XAR PB IREF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 VDD VSS dietra_array
+* Input pedestal (R6): 0.1 LSB into ANODE keeps MNI, MNM and MPD conducting in the dark,
+* so PB never rests at VDD and the first threshold needs no wake-up. MNPD (the same
+* fifth-of-a-unit device as the array's 15 cancelling sinks XP[k]) sets it from NB;
+* MPPD/MPPM mirror it 1:1 into ANODE. Every group sinks the same 0.1 LSB, so the
+* thresholds stay at (k + 0.5) I_REF of the photocurrent.
+XMNPD PPD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* MPPD, MPPM: lvt (pfet_01v8's 1 V Vth leaves no headroom at 1.62 V), long for matching
+XMPPD PPD PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPPM ANODE PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two inverters per comparator: INV1 trips C[k] near 0.84 V, INV2 drives T[k]
+XG0 C0 T0 VDD VSS dietra_gain
+XG1 C1 T1 VDD VSS dietra_gain
+XG2 C2 T2 VDD VSS dietra_gain
+XG3 C3 T3 VDD VSS dietra_gain
+XG4 C4 T4 VDD VSS dietra_gain
+XG5 C5 T5 VDD VSS dietra_gain
+XG6 C6 T6 VDD VSS dietra_gain
+XG7 C7 T7 VDD VSS dietra_gain
+XG8 C8 T8 VDD VSS dietra_gain
+XG9 C9 T9 VDD VSS dietra_gain
+XG10 C10 T10 VDD VSS dietra_gain
+XG11 C11 T11 VDD VSS dietra_gain
+XG12 C12 T12 VDD VSS dietra_gain
+XG13 C13 T13 VDD VSS dietra_gain
+XG14 C14 T14 VDD VSS dietra_gain
+* Wire loads, ESTIMATES: anode pad-to-input route, thermometer routes to the encoder.
+CW_ANODE ANODE VSS 200f
+CW_T0 T0 VSS 10f
+CW_T1 T1 VSS 10f
+CW_T2 T2 VSS 10f
+CW_T3 T3 VSS 10f
+CW_T4 T4 VSS 10f
+CW_T5 T5 VSS 10f
+CW_T6 T6 VSS 10f
+CW_T7 T7 VSS 10f
+CW_T8 T8 VSS 10f
+CW_T9 T9 VSS 10f
+CW_T10 T10 VSS 10f
+CW_T11 T11 VSS 10f
+CW_T12 T12 VSS 10f
+CW_T13 T13 VSS 10f
+CW_T14 T14 VSS 10f
+.ends dietra_core

@@ -1,0 +1,23 @@
+# DIETRA encoder: RTL -> Yosys (sky130_fd_sc_hd, typical liberty) -> SPICE of kit cells.
+# Included by the top Makefile; run from the repository root.
+#   make build/logic/dietra_encoder.spice   synthesise, prove equal to the RTL, write SPICE
+#   make encoder_tt                         plain ngspice bench at tt, 1.8 V
+
+PDK_ROOT ?= /opt/pdk
+ENC_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ENC_DIR := build/logic
+
+$(ENC_DIR)/dietra_encoder.json: rtl/dietra_encoder.sv scripts/synth_encoder.tcl
+	@mkdir -p $(ENC_DIR)
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l $(ENC_DIR)/yosys.log -c scripts/synth_encoder.tcl
+
+$(ENC_DIR)/dietra_encoder.spice: $(ENC_DIR)/dietra_encoder.json scripts/encoder_spice.py
+	python3 scripts/encoder_spice.py $< $(ENC_KIT_SPICE) rtl/dietra_encoder.sv $@
+
+.PHONY: encoder encoder_tt
+encoder: $(ENC_DIR)/dietra_encoder.spice
+
+encoder_tt: $(ENC_DIR)/dietra_encoder.spice benches/encoder_tt.spice
+	ngspice -b benches/encoder_tt.spice > $(ENC_DIR)/encoder_tt.log 2>&1
+	@grep -E '^(cycle|[a-z_]+ = )' $(ENC_DIR)/encoder_tt.log
+	@grep -q '^code_errors = 0$$' $(ENC_DIR)/encoder_tt.log

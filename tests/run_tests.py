@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Tests of DIETRA's own measurements (the .control code that the benches include).
+
+Each case in tests/cases/ feeds a measurement include of benches/ with ideal waveforms
+whose answer is known, runs it in ngspice, and compares what it prints. A case whose
+figures must not be printed (a missing or garbled input) passes only if none is printed.
+Prints one line a case and closes with 'N passed, N failed'. Exit 1 on any failure, and
+when ngspice is missing or a case file is absent.
+"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# case: {figure: (expected, tolerance)}, or None where no figure may be printed
+EXPECT = {
+    "ramp_ideal": {"dnl_lsb": (0, 0.002), "inl_lsb": (0, 0.002), "first_lsb": (0.5, 0.002),
+                   "gain_err_pct": (0, 0.05), "extra_crossings": (0, 0), "th7": (7.5, 0.002)},
+    "ramp_dnl_plus": {"dnl_lsb": (0.3, 0.002), "inl_lsb": (0.3, 0.002), "th5": (5.8, 0.002)},
+    "ramp_worst_first": {"dnl_lsb": (0.4, 0.002), "inl_lsb": (0.4, 0.002)},
+    "ramp_worst_last": {"dnl_lsb": (0.4, 0.002), "inl_lsb": (0.4, 0.002)},
+    "ramp_gain": {"gain_err_pct": (10, 0.05), "dnl_lsb": (0, 0.002), "inl_lsb": (0, 0.002),
+                  "first_lsb": (0.55, 0.002)},
+    "ramp_chatter": {"extra_crossings": (2, 0), "th7": (7.5, 0.002)},
+    "ramp_missing": None,
+    "function_ideal": {"code_errors": (0, 0), "iref_err_pct": (-0.01, 0.0005)},
+    "function_one_wrong": {"code_errors": (2, 0)},
+    "function_bits_swapped": {"code_errors": (32, 0)},
+    "function_leaky_pin": {"code_errors": (0, 0), "iref_err_pct": (-100 * 100e3 / 1.1e6, 0.01)},
+    "function_missing_bit": None,
+    "power_known": {"p_mw": (3.25, 0.001)},
+    "power_missing_pin": None,
+}
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
+
+
+def run(case):
+    deck = CASES / f"{case}.spice"
+    if not deck.exists():
+        return False, f"{deck} is missing"
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=CASES, capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    printed = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            printed[name] = float(value)
+        except ValueError:
+            return False, f"unparsed figure line: {name} = {value}"
+    want = EXPECT[case]
+    if want is None:
+        named = [name for name in printed if name in ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw")]
+        return (not named), ("no figure printed" if not named else f"printed {named} although its input is missing")
+    if done.returncode != 0:
+        return False, f"ngspice exit {done.returncode}"
+    wrong = []
+    for name, (value, tol) in want.items():
+        if name not in printed:
+            wrong.append(f"{name} not printed")
+        elif abs(printed[name] - value) > tol:
+            wrong.append(f"{name} = {printed[name]:.6g}, expected {value:.6g}")
+    return not wrong, "; ".join(wrong) or "as expected"
+
+
+def main():
+    if not shutil.which("ngspice"):
+        print("ngspice is not on the PATH: the measurement tests can't run")
+        return 1
+    passed = failed = 0
+    for case in EXPECT:
+        ok, why = run(case)
+        print(f"{'PASS' if ok else 'FAIL'} {case}: {why}")
+        passed, failed = passed + ok, failed + (not ok)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

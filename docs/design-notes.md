@@ -1,0 +1,68 @@
+# DIETRA design notes
+
+Each design failure met on the way: what was seen, its cause, the fix. Figures are from
+the schematic (ngspice, sky130 combined models) at the corner named; "tt" is tt, 1.8 V,
+27 C. Runs: `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`, unless a
+note names a scratch deck (those stay under build/, not committed).
+
+## Issue 1: first cut at typical
+
+1. **pfet_01v8 leaves no headroom.** A 120 um / 1 um pfet_01v8 diode needs Vsg = 1.14 V
+   at 80 uA at tt (BSIM Vth about 1.03 V at tt, 1.14 V at -40 C). MPD must carry 4 x 320 uA
+   within Vsg <= 1.1 V at ss, 1.62 V, -40 C. Fix: copies, MPD, the bias mirrors and the
+   pedestal mirror are pfet_01v8_lvt (Vth 0.47 V at tt). Cost: the lvt pfet's mismatch is
+   10.9 mV um, not 5.86, so the copies are 200 um / 3 um (600 um2, 0.38 % at 72.5 uA,
+   against the 0.45 % budget) and PB carries about 63 pF of gate.
+2. **Kit model bins that crash or disagree.** nfet_01v8 W = 6 um, nf = 3, L = 0.5 or 1 um
+   (2 um fingers) stops ngspice with "Pclm is not positive" at tt and ss; W = 7, nf = 7,
+   L = 1 with "Vsat not positive"; several 2 um / 0.5 um multi-finger devices carry 11 %
+   more current than nf single fingers. Cause: the continuous models pick a bin from the
+   total W while the parameters use W/nf. Fix: cascodes and keepers are single-finger
+   devices (W = 2 um per unit of group current); every geometry was run at tt, ss and ff
+   and compared with nf single fingers (scratch script build/char/geomcheck.py): 40
+   geometries, none crashing, none off by more than 10 %.
+3. **Sink-stack levels.** First bias stack (MXD an nfet_01v8 diode 1 um / 2.5 um): X at the
+   trip sat at 0.79 V and VC at 1.60 V, so the cascode was in triode at C[k] = 0.9 V. Fix:
+   MXD is a wide lvt diode in weak inversion (40 um / 0.5 um, X = 0.42 V at tt) and the
+   keeper's reference MYD has 100 x its current density ratio (400 um at a tenth of the
+   current), so the keeper sits nUt ln(100) below its turn-on at the trip point.
+4. **Gain error from Vds differences: 11 % at first.** DC sweep at tt, 5 uA: T_14 at
+   13.0 LSB. MNM (drain at PB, 1.18 V) carried 10.5 % more than MNI (drain at ANODE,
+   0.60 V), L = 0.5 um; each copy 4 % more than an MPD finger; units 4 % less than MNR.
+   Fix: MNI and MNM each get a self-cascode (MNIC, MNMC: lvt, W/L 4 x MNI's), so both sit at
+   the same small Vds (A2 = 0.108 V, M2 = 0.117 V at 40 uA): ratio +1.0 %. MNR's drain is
+   held at the units' level by MCR (same density as the group cascodes). A first try with
+   nfet_01v8 self-cascodes (W/L equal to MNI's) pushed MNI into triode (A2 = 17 mV) and
+   the anode up; the lvt, 4 x wider cascode fixed it. Left: -2.2 % gain error (ramp, tt,
+   5 uA), mostly the copy-MPD Vsd difference (copy at VDD - 0.84 V, MPD at its Vsg);
+   the budget is 1.5 %. Open for issue 2 (longer copies, or VM placed near VDD - Vsg).
+5. **The first threshold waits for the input to wake.** Ramp from the dark, tt, 5 uA:
+   T_0 read 0.73 LSB against the photocurrent and 0.77 LSB against the pin current. Cause:
+   from the dark ANODE sits at 0 V and PB at VDD; the ramp's first microamperes charge the
+   detector and some 30 pC into PB's 63 pF before any copy conducts (R6). Fix: a 0.1 LSB
+   pedestal into ANODE from NB (MNPD, MPPD, MPPM in dietra_core), cancelled by a 0.1 LSB
+   sink in every group (XP[k], the same device as MNPD). T_0 then reads 0.526 LSB, and
+   the wake time from dark to 1 LSB is 422 ns at 5 uA and 136 ns at 20 uA (wake bench).
+   The ramp's thresholds are read against the pin current (the ammeter VAM between
+   detector and pin), so the detector's own charging is not counted as the converter's.
+6. **Ramp rate.** At 16 LSB in 80 us, halving the rate moved T_0 by 0.035 LSB: the PB pole
+   at 0.6 LSB (about 250 ns) lags the ramp. Fix: 200 us; halving it then moves T_0 by
+   0.015 LSB and the others by less (limit 0.02).
+7. **The kit flops missed a clock edge.** Step bench, tt, 20 uA: T4..T6 were high 30 to
+   60 ns before the edge, and the register still latched code 4. Cause: ngspice's default
+   TRTOL (7) let the step over the clock edge skip the flop's internal transition. Fix:
+   `option trtol=1` in every deck that clocks the encoder (function, step, power).
+8. **NB kicked by flipping groups (R1): 5.8 mV at 20 uA.** Step 4 -> 8, tt: NB rose 5.8 mV
+   (20 uA) and 3.2 mV (5 uA), which lifts every sink by about 4 %; VC rose 52 mV and VK
+   70 mV as the cascodes of groups 4..6 left triode and their X[k] rose 0.26 V. T7 then
+   crossed 3.7 ns after the edge at both I_REF. Fix: MIM capacitors on the bias lines
+   (4 x 5 pF on NB, 2.5 pF each on VC and VK, to sit over the unit array). NB's DC value
+   is set by I_REF alone, so capacitance there only shrinks the kick. After: 2.53 mV and
+   1.34 mV, code 8 at both I_REF, lead 3.4 ns (20 uA) and 12.4 ns (5 uA). Still over the
+   R1 budget (1.3 % of a sink current, about 1.9 mV at 20 uA and 1.1 mV at 5 uA), and the
+   lead is thin: open for issue 2.
+9. **A fast step down reads one code high.** Step bench, 8 -> 4 LSB starting 80 ns
+   (20 uA) or 150 ns (5 uA) before the next edge: code 5 at both. A released comparator
+   must pull C[k] down from VDD (0.96 V to INV1's trip) with a 0.5 LSB deficit while its
+   copy leaves triode. The staircase down (1 us a level) reads every code right. No row
+   binds the falling step; printed as code_down and kept open for issue 2.
