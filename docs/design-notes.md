@@ -66,3 +66,21 @@ note names a scratch deck (those stay under build/, not committed).
    must pull C[k] down from VDD (0.96 V to INV1's trip) with a 0.5 LSB deficit while its
    copy leaves triode. The staircase down (1 us a level) reads every code right. No row
    binds the falling step; printed as code_down and kept open for issue 2.
+10. **Keep level too low at ff_hot.** Step 4 -> 8, ff_hot: NB kick 6.3 mV (5 uA) and 8.0 mV
+    (20 uA), code 7. Cause: the keeper holds X[k] at YR, which came from a weak-inversion
+    lvt diode 100 x less dense than MXD: 0.10 V at ff_hot, below the units' Vdsat, so the
+    units of a group that the sink wins still went into triode. Fix: MXD 10 um instead of
+    40 um (XR up by about nUt ln 4) and MYD 40 um at a tenth of the current (density 40 x
+    below MXD's, keeper off by nUt ln 40, about 0.25 % of the group current at the trip).
+    After: NB kick 0.74 / 1.20 mV at tt (now within the 1.1 / 1.9 mV budget), lead
+    21.4 / 9.3 ns; ss_cold 0.42 / 0.49 mV, lead 35 / 17 ns; ff_hot 3.9 / 5.4 mV, code
+    still 7 (lead -15 / -4 ns). Attempt 1 of the step at ff_hot; open for issue 2.
+11. **Gain error at ff_hot.** Ramp up and down, ff_hot, 5 uA, no mismatch: T_14 rises at
+    13.88 LSB and falls at 13.87 (-4.3 %; the falling thresholds sit only 0.03 LSB lower,
+    so the way down is not hysteresis). Operating point at 14 LSB: MNM carries 1.6 % more
+    than MNI; a copy at the trip sits at Vsd = VDD - 0.84 V = 1.14 V while MPD sits at its
+    Vsg, 0.46 V at ff_hot, and the lvt copies' channel-length modulation (about 4.5 %/V at
+    L = 3 um) adds about 3 %. The function staircase then reads one code high at levels
+    13 and 14 there. Not fixed in issue 1. Candidates for issue 2: an INV1 trip level that
+    tracks VDD - Vsg(MPD), or longer copies within the 1.1 V Vsg headroom at ss_cold
+    (W/L >= 55).
