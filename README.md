@@ -45,27 +45,31 @@ All figures are from the **schematic** (ngspice, sky130 combined models, estimat
 loads; no layout is drawn yet), from the whole `signoff run signoff/dietra.toml` of
 2026-12-23 (issue 1), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
 ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows with 8 fixed-seed mismatch
-samples at each corner. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
+samples at each corner, and the two project rows step_mismatch and function_mismatch with
+8 and 4 samples at tt. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
 this state is SIGNOFF OPEN, with every miss in signoff/pending.
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | schematic | met |
-| function: the same, every corner | 0 | 18 | ff_hot, 5 uA | schematic | missed (pending) |
+| function: the same, every corner | 0 | 19 | ff_hot, 5 uA | schematic | missed (pending) |
 | dnl | <= 0.5 LSB | 0.263 LSB | ss_cold, 5 uA, seed 6 | schematic | met |
 | inl | <= 0.5 LSB | 0.322 LSB | ss_cold, 5 uA, seed 6 | schematic | met |
 | first_transition | 0.1 .. 0.9 LSB | 0.423 .. 0.531 LSB | ff_hot / ss_cold | schematic | met |
 | dnl_stretch | <= 0.3 LSB | 0.263 LSB | ss_cold, 5 uA | schematic | met (stretch) |
 | step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, both I_REF | schematic | missed (pending); 8 at tt and ss_cold |
-| step_lead | >= 50 ns | -14.4 ns (3.4 ns at tt) | ff_hot, 20 uA | schematic | missed (stretch) |
+| step_lead | >= 50 ns | -4.2 ns (9.3 ns at tt) | ff_hot, 20 uA | schematic | missed (stretch) |
 | anode | <= 1.1 V | 0.780 V | ss_cold, 20 uA, 320 uA | schematic | met |
 | power | <= 10 mW | 6.51 mW | tt, 20 uA, 16 LSB | schematic | met |
+| iref_pin (project row, R4) | +-0.1 % | -0.014 % | tt, 5 uA | schematic | met |
+| step_mismatch (project row, C1): code after the step, 8 samples | 8 | 8 | tt, both I_REF | schematic | met |
+| function_mismatch (project row, C1): wrong codes, 4 samples | 0 | 24 | tt, 5 uA, sample 2 | schematic | missed (pending) |
 | model_agreement, logic_bench, logic_reset, slacks, route_violations | | no bench yet | | | pending (issue 3) |
 
 Datasheet figures without a row (tt, schematic, `signoff sim ... --corner tt`): wake from
-dark to 1 LSB 422 ns at 5 uA and 136 ns at 20 uA (wake bench); I_REF pin current within
-0.013 % of its set value (function bench); NB kick during the 4 -> 8 step 1.3 mV (5 uA)
-and 2.5 mV (20 uA). The review of the plan and what each run showed: docs/design-review.md;
+dark to 1 LSB 416 ns at 5 uA and 136 ns at 20 uA (wake bench); NB kick during the 4 -> 8
+step 0.74 mV (5 uA) and 1.20 mV (20 uA); the fast 8 -> 4 step reads code 5, not 4 (step
+bench, code_down; open, see signoff/pending). The review of the plan and what each run showed: docs/design-review.md;
 design failures and their fixes: docs/design-notes.md.
 
 ## Use

@@ -84,3 +84,20 @@ note names a scratch deck (those stay under build/, not committed).
     13 and 14 there. Not fixed in issue 1. Candidates for issue 2: an INV1 trip level that
     tracks VDD - Vsg(MPD), or longer copies within the 1.1 V Vsg headroom at ss_cold
     (W/L >= 55).
+12. **Random gain error (issue 4, case C1): the staircase fails with mismatch at 5 uA.**
+    `signoff sim signoff/dietra.toml function --corner tt --samples 8 --at iref=5u,20u`
+    (schematic): at 5 uA samples 1, 2, 5 and 6 read 4, 24, 16 and 16 wrong codes, each
+    one code high from level 9, 10, 11 or 14 upward, in both directions; at 20 uA all 8
+    samples read 0. The step 4 -> 8 with 8 samples reads code 8 in every sample at tt
+    (lead 6.1 .. 36.4 ns at 5 uA, 4.6 .. 15.1 ns at 20 uA). Cause, from the ramp (tt, no
+    mismatch): T_14 sits at 14.20 LSB at 5 uA and 14.39 at 20 uA, a systematic gain error
+    of -2.1 % and -0.8 %; with 8 samples sigma(T_14) is 0.30 LSB at 5 uA and 0.19 LSB at
+    20 uA, and sigma(T_k)/T_k is about 2 % for every k, so a common gain term dominates
+    (the two-unit MNR, MNI against MNM, MPD), not the units of a group. Budget: a code
+    stays right while |T_k - (k + 0.5)| < 0.5 LSB, so at T_14 (14.5 LSB) the systematic
+    gain error plus three sigma of the random one must stay under 3.4 %; with the
+    systematic part held to 0.5 %, sigma must be under 1.0 %, about half of today's at
+    5 uA. Not fixed in issue 1; kept as the project row function_mismatch (4 samples, tt),
+    open in signoff/pending, and step_mismatch (8 samples, tt), met. Plan for issue 2: MNR
+    and the units in stronger inversion (longer L, lower gm/Id) with more area for MNR's
+    side of the ratio, and the systematic part at 5 uA found and removed (note 11).
