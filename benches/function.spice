@@ -7,7 +7,8 @@
 * Input: photocurrent through the SiPM macro-pixel model (benches/sipm.spice); I_REF from
 * the 1 GOhm / 2 pF pin model (R4); CLK 5 MHz and RST_N from PULSE/PWL sources with 1 ns
 * edges through 50 Ohm into kit buffers; each CODE bit loaded by a kit inv_1 and 10 fF.
-* Bench-only cells on VDDB. Prints code_errors (both directions) and iref_err_pct.
+* Bench-only cells on VDDB. Prints code_errors (both directions), iref_err_pct, and nb_v, the
+* mean of NB (the I_REF pin, MNR's gate): an analog figure that shows a mismatch sample act.
 .include ../cells/dietra.spice
 .include sipm.spice
 .include pins.spice
@@ -41,10 +42,12 @@ XDUT anode iref clk rst_n code0 code1 code2 code3 vdd 0 dietra
 XLOAD code0 code1 code2 code3 vddb dietra_code_load
 
 .control
-save v(code0) v(code1) v(code2) v(code3) v(vdd) v(irefv) i(v.xiref.vam) v(ph)
+save v(code0) v(code1) v(code2) v(code3) v(vdd) v(irefv) i(v.xiref.vam) v(ph) v(iref)
 * TRTOL 1: at the default (7) the kit flops can miss a clock edge (docs/design-notes.md)
 option trtol=1
 tran 1n 35u 0 5n
+meas tran nb_v avg v(iref) from=4u to=35u
+print nb_v
 .include function_measure.inc
 .endc
 .end
