@@ -61,7 +61,7 @@ this state is SIGNOFF OPEN, with every miss in signoff/pending.
 | step_lead | >= 50 ns | -4.2 ns (9.3 ns at tt) | ff_hot, 20 uA | schematic | missed (stretch) |
 | anode | <= 1.1 V | 0.780 V | ss_cold, 20 uA, 320 uA | schematic | met |
 | power | <= 10 mW | 6.51 mW | tt, 20 uA, 16 LSB | schematic | met |
-| iref_pin (project row, R4) | +-0.1 % | -0.014 % | tt, 5 uA | schematic | met |
+| iref_pin (project row, R4) | +-0.1 % | -0.014 % | ss_cold, 5 uA | schematic | met |
 | step_mismatch (project row, C1): code after the step, 8 samples | 8 | 8 | tt, both I_REF | schematic | met |
 | function_mismatch (project row, C1): wrong codes, 4 samples | 0 | 24 | tt, 5 uA, sample 2 | schematic | missed (pending) |
 | model_agreement, logic_bench, logic_reset, slacks, route_violations | | no bench yet | | | pending (issue 3) |
@@ -69,8 +69,8 @@ this state is SIGNOFF OPEN, with every miss in signoff/pending.
 Datasheet figures without a row (tt, schematic, `signoff sim ... --corner tt`): wake from
 dark to 1 LSB 416 ns at 5 uA and 136 ns at 20 uA (wake bench); NB kick during the 4 -> 8
 step 0.74 mV (5 uA) and 1.20 mV (20 uA); the fast 8 -> 4 step reads code 5, not 4 (step
-bench, code_down; open, see signoff/pending). The review of the plan and what each run showed: docs/design-review.md;
-design failures and their fixes: docs/design-notes.md.
+bench, code_down; open, see signoff/pending). The review of the plan and what each run
+showed: docs/design-review.md; design failures and their fixes: docs/design-notes.md.
 
 ## Use
 
