@@ -9,13 +9,28 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# The included makefiles define targets of their own: the main job stays the default goal.
+.DEFAULT_GOAL := all
+
 include mk/xschem.mk
 include mk/encoder.mk
+include mk/crossings.mk
 
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
 
-netlists: xschem build/logic/dietra_encoder.spice array-check
+netlists: xschem build/logic/dietra_encoder.spice array-check build/bench/dietra_core_keepers.spice
+
+# Bench-only copy of the core with an ammeter in each keeper's drain (keeper bench, R18).
+build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem
+	python3 scripts/probe_keepers.py $@
+
+# Each keeper's current at its trip, at the three corners and both I_REF (schematic, no row).
+.PHONY: keeper
+keeper: netlists
+	@for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
+	  signoff sim signoff/dietra.toml keeper --corner $$c --at iref=$$i --samples 0 --out build/keeper/$${c}_$$i > build/keeper_$${c}_$$i.log 2>&1 & \
+	done; done; wait; grep -h '^keeper_pct_max' build/keeper/*/spec/keeper/*/run.log
 
 # The array's netlist is committed with its generator; this fails if they differ.
 .PHONY: array-check

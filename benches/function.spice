@@ -43,7 +43,7 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(vdd) v(irefv) i(v.xiref.vam) v(ph) v(iref)
-* TRTOL 1: at the default (7) the kit flops can miss a clock edge (docs/design-notes.md)
+* TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md)
 option trtol=1
 tran 1n 35u 0 5n
 meas tran nb_v avg v(iref) from=4u to=35u

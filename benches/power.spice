@@ -25,7 +25,7 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 
 .control
 save i(vdd) v(vdd) v(iref) v(irefv)
-* TRTOL 1: at the default (7) the kit flops can miss a clock edge (docs/design-notes.md)
+* TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md)
 option trtol=1
 tran 1n 4u 0 5n
 .include power_measure.inc

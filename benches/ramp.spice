@@ -4,7 +4,7 @@
 * the set I_REF) at the first rise of T[k] through VDD/2. The pin current, not the
 * photocurrent, because from the dark the detector's 7 pF must first charge to MNI's Vgs:
 * on a ramp that costs about sqrt(2 Q r), some 0.5 LSB at T_0, which is the detector's
-* start-up and not the converter's threshold (docs/design-notes.md). DNL_k = (T_k - T_k-1)/LSB_fit - 1 (k = 1..14) and
+* start-up and not the converter's threshold (doc/design_notes.md). DNL_k = (T_k - T_k-1)/LSB_fit - 1 (k = 1..14) and
 * INL_k = (T_k - T_0)/LSB_fit - k with LSB_fit = (T_14 - T_0)/14, each as its largest
 * magnitude; first_lsb = T_0; gain_err_pct = 100 (LSB_fit - 1); extra_crossings counts
 * every crossing of any T[k] beyond its one rise (R1: chatter; 0 expected).

@@ -9,7 +9,7 @@
 .include dietra_array.spice
 
 .subckt dietra_core ANODE IREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 VDD VSS
-* input: MNI diode, MNM = 4 x MNI, MPD = 4 copies wide; PB drives the 15 copies
+* input: MNI diode, MNM = 8 x MNI (PB is its drain); MPD, 8 copies wide, is in the array
 XIN ANODE PB VDD VSS dietra_input
 XAR PB IREF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 VDD VSS dietra_array
 * Input pedestal (R6): 0.1 LSB into ANODE keeps MNI, MNM and MPD conducting in the dark,
@@ -17,7 +17,7 @@ XAR PB IREF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 VDD VSS dietra_arr
 * fifth-of-a-unit device as the array's 15 cancelling sinks XP[k]) sets it from NB;
 * MPPD/MPPM mirror it 1:1 into ANODE. Every group sinks the same 0.1 LSB, so the
 * thresholds stay at (k + 0.5) I_REF of the photocurrent.
-XMNPD PPD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNPD PPD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * MPPD, MPPM: lvt (pfet_01v8's 1 V Vth leaves no headroom at 1.62 V), long for matching
 XMPPD PPD PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPPM ANODE PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

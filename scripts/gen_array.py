@@ -10,12 +10,15 @@ import sys
 from pathlib import Path
 
 GROUPS = 15            # comparators k = 0..14, threshold (k + 0.5) LSB
-CASCODE = (2.0, 0.5)   # nfet_01v8 W, L per unit of group current
-KEEPER = (2.0, 1.0)    # nfet_01v8 W, L per unit of group current
-PEDESTAL = (0.8, 2.5)  # nfet_01v8 W, L: a fifth of a unit, 0.1 LSB, cancels the input pedestal
-DUMMY_UNITS = 29       # fill the 16 x 16 unit grid (227 active units + 29 dummies)
-DUMMY_COPIES = 2       # one at each end of the PMOS copy row
-WIRE_FF = {"C": 20, "PB": 500, "IREF": 300, "VC": 100, "VK": 100}   # estimates
+CASCODE = (2.0, 0.5)   # nfet_01v8_lvt W, L per unit of group current (lvt: VC stays under VDD at ss_cold)
+KEEPER = (5.0, 1.0)    # nfet_01v8 W, L per unit of group current (weak inversion up to the largest deficit)
+PEDESTAL = (1.6, 5.0)  # nfet_01v8 W, L: a fifth of a unit (8 / 5 um), 0.1 LSB, cancels the input pedestal
+N_MPD = 8              # MPD fingers: the turnaround leg runs at N x I_in (R2, R17)
+COPY_CASCODE = (120, 1.0, 12)  # pfet_01v8_lvt W, L, nf of each copy cascode and each MPD cascode finger
+VCP_DIODE = (1.0, 2.0)  # pfet_01v8_lvt W, L of the copy-cascode bias diode, at I_REF/2
+DUMMY_UNITS = 94       # 18 x 18 unit sites: 230 active units (225 + MNR 2 + bias 3) and 94 dummies
+DUMMY_COPIES = 5       # two PMOS rows of 14 sites: 23 active (15 copies, 8 MPD fingers) and 5 dummies
+WIRE_FF = {"C": 20, "PB": 500, "IREF": 300, "VC": 100, "VK": 100, "VCP": 100}   # estimates
 
 
 def fet(name, d, g, s, b, model, w, l, nf=1):
@@ -40,7 +43,7 @@ def main(out):
         "* they stay saturated while C[k] swings, and a keeper (gate VK, drain VDD) feeds the",
         "* group's node X[k] when the sink wins, so X[k] stays above the units' Vdsat and the",
         "* units never enter triode (R1: no gate-charge kick onto NB). The keeper is off by",
-        "* nUt ln(40) at the trip point (VC and VK stacks below), so it adds about 0.25 % of",
+        "* 7 nUt or more at the trip point (VC and VK stacks below), so it adds about 0.1 % of",
         "* the group current there, the same share for every group (a gain term, not DNL).",
         "* VC and VK are mirrored from NB: no self-biased block, no start-up state.",
         "* Each group also sinks 0.1 LSB (XP[k], a fifth of a unit), which cancels the 0.1 LSB",
@@ -48,18 +51,26 @@ def main(out):
         f".subckt dietra_array {ports}",
         "* MNR: 2 units, gates on the pin (NB = IREF), drains held at the units' X level by",
         "* MCR (same density as the group cascodes), so MNR and every unit see equal Vds.",
+        "* MPD: the turnaround diode, 8 copy fingers (drain PD) under 8 cascode fingers (drain PB,",
+        "* the diode's gate), each the same device as a copy's cascode: at N x I_in and N times the",
+        "* width, MPD's cascode sits at the same Vsg as copy k's at the trip, so MPD and the copies",
+        "* sit at one Vsd, VB - Vsg(cascode), whatever C[k] does (R11, R14). The cascodes also take",
+        "* the copy's 200 um drain off the comparator node C[k] (R11).",
+        *[f"XMPD{i} PD PB VDD dietra_copy" for i in range(N_MPD)],
+        *[fet(f"MPC{i}", "PB", "VCP", "PD", "VDD", "pfet_01v8_lvt", *COPY_CASCODE) for i in range(N_MPD)],
         "XR0 XM IREF VSS dietra_unit",
         "XR1 XM IREF VSS dietra_unit",
         "* MCR: cascode of MNR, 2 units of group current (W = 2 x 2 um)",
-        fet("MCR", "IREF", "VC", "XM", "VSS", "nfet_01v8", 2 * CASCODE[0], CASCODE[1]),
+        fet("MCR", "IREF", "VC", "XM", "VSS", "nfet_01v8_lvt", 2 * CASCODE[0], CASCODE[1]),
     ]
     for k in range(GROUPS):
         n = 2 * k + 1
         lines.append(f"* comparator {k}: threshold {k + 0.5:g} LSB, {n} units")
-        lines.append(f"XCP{k} C{k} PB VDD dietra_copy")
+        lines.append(f"XCP{k} Y{k} PB VDD dietra_copy")
+        lines.append(fet(f"CC{k}", f"C{k}", "VCP", f"Y{k}", "VDD", "pfet_01v8_lvt", *COPY_CASCODE))
         lines += [f"XU{k}_{u} X{k} IREF VSS dietra_unit" for u in range(n)]
         lines.append(f"* cascode: {CASCODE[0]:g} um per unit, so every group's X[k] sits at XR")
-        lines.append(fet(f"MC{k}", f"C{k}", "VC", f"X{k}", "VSS", "nfet_01v8", CASCODE[0] * n, CASCODE[1]))
+        lines.append(fet(f"MC{k}", f"C{k}", "VC", f"X{k}", "VSS", "nfet_01v8_lvt", CASCODE[0] * n, CASCODE[1]))
         lines.append(f"XP{k} X{k} IREF VSS VSS sky130_fd_pr__nfet_01v8 w={PEDESTAL[0]:g} l={PEDESTAL[1]:g} nf=1 "
                      f"ad={PEDESTAL[0]*0.29:.4g} as={PEDESTAL[0]*0.29:.4g} pd={2*(PEDESTAL[0]+0.29):.4g} ps={2*(PEDESTAL[0]+0.29):.4g}")
         lines.append(f"* keeper: {KEEPER[0]:g} um per unit, off at the trip, feeds X{k} when the sink wins")
@@ -73,29 +84,39 @@ def main(out):
         fet("MBP2", "VC", "PBI", "VDD", "VDD", "pfet_01v8_lvt", 4, 2),
         "* MBP3: W/L one tenth of MBP2's, I_REF/20",
         fet("MBP3", "VK", "PBI", "VDD", "VDD", "pfet_01v8_lvt", 0.8, 4),
-        "* VC = Vgs(cascode finger at one unit) + V(XR); XR from an lvt diode in weak inversion",
-        "* (0.53 V at tt, 20 uA), the units' drain level at the trip point.",
-        fet("MCD", "VC", "VC", "XR", "VSS", "nfet_01v8", CASCODE[0], CASCODE[1]),
-        fet("MXD", "XR", "XR", "VSS", "VSS", "nfet_01v8_lvt", 10, 0.5),
-        "* VK = Vgs(keeper finger at I_REF/20) + V(YR); MYD runs at 1/40 of MXD's current density",
-        "* (4 x the width at 1/10 of the current), so YR = XR - nUt ln(40) (0.38 V at tt, 20 uA)",
-        "* and the keeper is off by that much at the trip (design note 10).",
-        fet("MKD", "VK", "VK", "YR", "VSS", "nfet_01v8", KEEPER[0], KEEPER[1]),
-        fet("MYD", "YR", "YR", "VSS", "VSS", "nfet_01v8_lvt", 40, 0.5, 4),
+        "* VC = Vgs(cascode finger at one unit) + V(XR). XR, the units' drain level at the trip",
+        "* point, is the Vgs of a short nfet_01v8 diode at I_REF/2 (4 / 0.5 um): 0.55 .. 0.76 V",
+        "* over the corners, 0.29 .. 0.31 V above the keep level YR at 125 C (R18).",
+        fet("MCD", "VC", "VC", "XR", "VSS", "nfet_01v8_lvt", CASCODE[0], CASCODE[1]),
+        fet("MXD", "XR", "XR", "VSS", "VSS", "nfet_01v8", 4, 0.5),
+        "* VK = Vgs(MKD) + V(YR). MKD is one keeper at its largest density (W / 10 of a unit's",
+        "* keeper width at I_REF/20, the density of a keeper whose group sinks with no copy",
+        "* current at all), so every keeper holds X[k] at or above YR up to the largest deficit",
+        "* (R11). YR is a wide nfet_01v8 diode in weak inversion at I_REF/20 (100 / 1 um): at",
+        "* least Vdsat(unit) + 50 mV and the units' 98 % saturation point at every corner and both",
+        "* I_REF (0.26 V at ff_hot, 5 uA, against 0.24 V). At the trip the keeper is off by",
+        "* XR - YR, 7 nUt or more at 125 C: 0.1 % of its group's current (R18).",
+        fet("MKD", "VK", "VK", "YR", "VSS", "nfet_01v8", KEEPER[0] / 10, KEEPER[1]),
+        fet("MYD", "YR", "YR", "VSS", "VSS", "nfet_01v8", 100, 1.0, 10),
+        "* VCP: VDD - Vsg(MVP), a long lvt diode at I_REF/2 (one unit), so VB = VDD - VCP tracks the",
+        "* cascodes' Vsg over process and I_REF; VB - Vsg(cascode) is the copies' and MPD's Vsd.",
+        "XUB3 VCP IREF VSS dietra_unit",
+        fet("MVP", "VCP", "VCP", "VDD", "VDD", "pfet_01v8_lvt", *VCP_DIODE),
         "* Bias-line capacitors (R1): a flip moves the group's X[k] and cascode by a few tenths",
         "* of a volt; through the units' Cgd and the cascodes' gates that charge lands on NB and",
         "* VC. NB's DC value is set by I_REF alone, so capacitance there only shrinks the kick.",
-        "* MIM (metal 3-4), to sit above the unit array: 4 x 5 pF on NB, 2.5 pF on VC and VK.",
-        *[f"XCNB{i} IREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50" for i in range(4)],
-        "XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35",
+        "* MIM (metal 3-4), to sit above the unit array: 8 x 5 pF on NB, 5 pF on VC, 2.5 pF on VK and VCP.",
+        *[f"XCNB{i} IREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50" for i in range(8)],
+        "XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         "XCVK VK VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35",
+        "XCVP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35",
         "* Dummies, gates tied off: unit grid fill and the ends of the copy row.",
     ]
     lines += [f"XDU{i} VSS VSS VSS dietra_unit" for i in range(DUMMY_UNITS)]
     lines += [f"XDC{i} VDD VDD VDD dietra_copy" for i in range(DUMMY_COPIES)]
     lines.append("* Wire loads, ESTIMATES until the array is drawn (removed once it is extracted).")
     lines += [f"CW_C{k} C{k} VSS {WIRE_FF['C']}f" for k in range(GROUPS)]
-    lines += [f"CW_{net} {net} VSS {WIRE_FF[net]}f" for net in ("PB", "IREF", "VC", "VK")]
+    lines += [f"CW_{net} {net} VSS {WIRE_FF[net]}f" for net in ("PB", "IREF", "VC", "VK", "VCP")]
     lines.append(".ends dietra_array")
     Path(out).write_text("\n".join(lines) + "\n")
 

@@ -35,6 +35,10 @@ EXPECT = {
     "function_missing_bit": None,
     "power_known": {"p_mw": (3.25, 0.001)},
     "power_missing_pin": None,
+    "keeper_known": {"keeper_pct_2": (0.03, 0.0005), "keeper_pct_9": (0.5, 0.001), "keeper_pct_max": (0.5, 0.001)},
+    "keeper_worst_first": {"keeper_pct_max": (0.4, 0.001), "keeper_pct_0": (0.4, 0.001)},
+    "keeper_worst_last": {"keeper_pct_max": (0.6, 0.001), "keeper_pct_14": (0.6, 0.001)},
+    "keeper_missing": None,
 }
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
@@ -53,7 +57,8 @@ def run(case):
             return False, f"unparsed figure line: {name} = {value}"
     want = EXPECT[case]
     if want is None:
-        named = [name for name in printed if name in ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw")]
+        named = [name for name in printed if name in ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw")
+                 or name.startswith("keeper_pct")]
         return (not named), ("no figure printed" if not named else f"printed {named} although its input is missing")
     if done.returncode != 0:
         return False, f"ngspice exit {done.returncode}"

@@ -5,7 +5,7 @@ the schematic (ngspice, sky130 combined models) at the corner named; "tt" is tt,
 27 C. Runs: `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`, unless a
 note names a scratch deck (those stay under build/, not committed).
 
-## Issue 1: first cut at typical
+## First cut at typical
 
 1. **pfet_01v8 leaves no headroom.** A 120 um / 1 um pfet_01v8 diode needs Vsg = 1.14 V
    at 80 uA at tt (BSIM Vth about 1.03 V at tt, 1.14 V at -40 C). MPD must carry 4 x 320 uA
@@ -35,7 +35,7 @@ note names a scratch deck (those stay under build/, not committed).
    nfet_01v8 self-cascodes (W/L equal to MNI's) pushed MNI into triode (A2 = 17 mV) and
    the anode up; the lvt, 4 x wider cascode fixed it. Left: -2.2 % gain error (ramp, tt,
    5 uA), mostly the copy-MPD Vsd difference (copy at VDD - 0.84 V, MPD at its Vsg);
-   the budget is 1.5 %. Open for issue 2 (longer copies, or VM placed near VDD - Vsg).
+   the budget is 1.5 %. Left open for revision 2 (longer copies, or VM placed near VDD - Vsg).
 5. **The first threshold waits for the input to wake.** Ramp from the dark, tt, 5 uA:
    T_0 read 0.73 LSB against the photocurrent and 0.77 LSB against the pin current. Cause:
    from the dark ANODE sits at 0 V and PB at VDD; the ramp's first microamperes charge the
@@ -60,12 +60,12 @@ note names a scratch deck (those stay under build/, not committed).
    is set by I_REF alone, so capacitance there only shrinks the kick. After: 2.53 mV and
    1.34 mV, code 8 at both I_REF, lead 3.4 ns (20 uA) and 12.4 ns (5 uA). Still over the
    R1 budget (1.3 % of a sink current, about 1.9 mV at 20 uA and 1.1 mV at 5 uA), and the
-   lead is thin: open for issue 2.
+   lead is thin: left open for revision 2.
 9. **A fast step down reads one code high.** Step bench, 8 -> 4 LSB starting 80 ns
    (20 uA) or 150 ns (5 uA) before the next edge: code 5 at both. A released comparator
    must pull C[k] down from VDD (0.96 V to INV1's trip) with a 0.5 LSB deficit while its
    copy leaves triode. The staircase down (1 us a level) reads every code right. No row
-   binds the falling step; printed as code_down and kept open for issue 2.
+   binds the falling step; printed as code_down (revision 2 prints it at every corner).
 10. **Keep level too low at ff_hot.** Step 4 -> 8, ff_hot: NB kick 6.3 mV (5 uA) and 8.0 mV
     (20 uA), code 7. Cause: the keeper holds X[k] at YR, which came from a weak-inversion
     lvt diode 100 x less dense than MXD: 0.10 V at ff_hot, below the units' Vdsat, so the
@@ -74,17 +74,17 @@ note names a scratch deck (those stay under build/, not committed).
     below MXD's, keeper off by nUt ln 40, about 0.25 % of the group current at the trip).
     After: NB kick 0.74 / 1.20 mV at tt (now within the 1.1 / 1.9 mV budget), lead
     21.4 / 9.3 ns; ss_cold 0.42 / 0.49 mV, lead 35 / 17 ns; ff_hot 3.9 / 5.4 mV, code
-    still 7 (lead -15 / -4 ns). Attempt 1 of the step at ff_hot; open for issue 2.
+    still 7 (lead -15 / -4 ns). Attempt 1 of the step at ff_hot; left open for revision 2.
 11. **Gain error at ff_hot.** Ramp up and down, ff_hot, 5 uA, no mismatch: T_14 rises at
     13.88 LSB and falls at 13.87 (-4.3 %; the falling thresholds sit only 0.03 LSB lower,
     so the way down is not hysteresis). Operating point at 14 LSB: MNM carries 1.6 % more
     than MNI; a copy at the trip sits at Vsd = VDD - 0.84 V = 1.14 V while MPD sits at its
     Vsg, 0.46 V at ff_hot, and the lvt copies' channel-length modulation (about 4.5 %/V at
     L = 3 um) adds about 3 %. The function staircase then reads one code high at levels
-    13 and 14 there. Not fixed in issue 1. Candidates for issue 2: an INV1 trip level that
+    13 and 14 there. Not fixed in the first cut. Candidates for revision 2: an INV1 trip level that
     tracks VDD - Vsg(MPD), or longer copies within the 1.1 V Vsg headroom at ss_cold
     (W/L >= 55).
-12. **Random gain error (issue 4, case C1): the staircase fails with mismatch at 5 uA.**
+12. **Random gain error (second review, case C1): the staircase fails with mismatch at 5 uA.**
     `signoff sim signoff/dietra.toml function --corner tt --samples 8 --at iref=5u,20u`
     (schematic): at 5 uA samples 1, 2, 5 and 6 read 4, 24, 16 and 16 wrong codes, each
     one code high from level 9, 10, 11 or 14 upward, in both directions; at 20 uA all 8
@@ -97,7 +97,56 @@ note names a scratch deck (those stay under build/, not committed).
     stays right while |T_k - (k + 0.5)| < 0.5 LSB, so at T_14 (14.5 LSB) the systematic
     gain error plus three sigma of the random one must stay under 3.4 %; with the
     systematic part held to 0.5 %, sigma must be under 1.0 %, about half of today's at
-    5 uA. Not fixed in issue 1; kept as the project row function_mismatch (4 samples, tt),
-    open in signoff/pending, and step_mismatch (8 samples, tt), met. Plan for issue 2: MNR
+    5 uA. Not fixed in the first cut; kept as the project row function_mismatch (4 samples, tt),
+    open in signoff/pending, and step_mismatch (8 samples, tt), met. Plan for revision 2: MNR
     and the units in stronger inversion (longer L, lower gm/Id) with more area for MNR's
     side of the ratio, and the systematic part at 5 uA found and removed (note 11).
+
+## Revision 2: corners and mismatch
+
+Revision 2 moves MPD (now N = 8 fingers) into dietra_array with a PMOS cascode on each copy
+and each MPD finger (R11, R13, R14, R17), makes the units 8 / 5 um (4 x the area, R19), and
+rebuilds the sink side's bias (R11, R18). Runs below: `signoff sim signoff/dietra.toml BENCH
+--corner C --at iref=I --samples 0` on the schematic, and scratch decks under build/ (not
+committed) where a note says so.
+
+13. **No cascode bias holds the cascoded MPD diode saturated over 0.5 .. 14.5 LSB at
+    ff_hot.** Scratch DC deck (one copy finger and one MPD finger, each under the same PMOS
+    cascode, the copy's drain at 0.47 VDD; bias VB = VDD - VCP swept, then from a PMOS diode):
+    MPD's gate sits on the cascode's drain, so the cascode's Vsd is Vsg(MPD) + Vsg(cascode) - VB.
+    At ff_hot, 5 uA, Vsg(MPD) is 0.16 V at 0.5 LSB, so no VB keeps both MPD and its cascode
+    saturated from 0.5 to 14.5 LSB; a fixed VB that serves ff starves the copies at ss
+    (the copy current fell to zero above 7 LSB with VB = 0.8 V at tt and 20 uA). Chosen: the
+    error that matters is in LSB, (k + 0.5) times the current error, so the low codes may
+    carry a few per cent. Cascodes W = 120 um, L = 1 um, nf = 12 (DIBL at L = 0.5 gave 3 to 7 %
+    at k = 14), VB from an lvt diode 1 / 2 um at I_REF/2, which tracks the cascodes' Vsg:
+    copy against MPD at 14.5 LSB within 0.05 % (tt, ss_cold, 20 uA), 0.24 % (tt, 5 uA) and
+    0.9 to 1.1 % (ff_hot), against 3 % for the first cut's copy at VDD - 0.84 V.
+14. **Gain error of revision 2, first run (attempt 1 at gain_error).** Ramp, no mismatch:
+    -1.30 % at tt, 5 uA (first cut -2.1 %), -2.95 % at ff_hot, 5 uA (first cut -4.3 %), +0.12 %
+    at ss_cold, 20 uA. A scratch DC deck of dietra_core with ammeters in the array (input held
+    at 14.0 LSB, ff_hot, 5 uA) splits it: MNM against MNI +1.5 %, copy 14 against an MPD finger
+    +1.4 % (MPD's cascode near triode, the copy cascode's Vds 1.26 V against 0.19 V), keeper 14
+    0.35 % of its group at the trip (R18), units against MNR -0.15 %. The function staircase
+    at ff_hot, 5 uA now reads 2 wrong codes (first cut 19), tt 0 at both I_REF.
+15. **Step at ff_hot: the keeper could not hold X[k] at large deficits (attempts 2 and 3 at
+    step_code after note 10).** Attempt 2, revision 2 with the first cut's bias: ff_hot reads
+    7 at 20 uA and no switch of comparator 7 at all at 5 uA; NB kick 10.5 mV (20 uA), 7.3 mV
+    (5 uA), larger than the first cut's (the units have 4 x the gate area). Waveforms (ff_hot,
+    5 uA): X[7] sat at 0.157 V with C[7] at 0.164 V before the step, below the units' Vdsat,
+    so the flipping groups' units came out of triode and moved channel charge onto NB; a
+    7 mV rise of NB lifts every sink by about 15 % at gm/I = 22 /V. Attempt 3, regular-Vt
+    bias diodes (XR and YR 0.13 V higher): kick 9.6 mV, still code 7. Cause, from a DC run
+    at 4 LSB (ff_hot, 20 uA): the keepers were 2 um per unit with MKD at I_REF/20, so a keeper
+    carrying a 2.5 LSB deficit pulled X[6] to 0.23 V, under YR (0.29 V): R11 asks for the keep
+    level up to the largest deficit. Fix (revision 2's bias): MKD is one keeper at the largest
+    density (a tenth of a unit's keeper width at I_REF/20), keepers 5 um per unit so they stay
+    in weak inversion there; YR a 100 / 1 um nfet_01v8 diode at I_REF/20 (0.26 .. 0.53 V over
+    the corners, above Vdsat + 50 mV and the units' 98 % saturation point); XR a 4 / 0.5 um
+    nfet_01v8 diode at I_REF/2, 0.29 .. 0.31 V above YR at 125 C so a keeper carries about
+    0.1 % of its group at the trip (R18). Then code 8 at ff_hot, 20 uA (kick 2.4 mV) and still 7
+    at 5 uA (lead -15.5 ns): X[7] now had to climb 0.3 V through about 1.3 pF (units' drain
+    charge, the sink cascode's gate while in triode, the keeper). Halving the sink cascodes
+    (lvt, 2 um per unit) and VC's MIM to 5 pF: code 8 at every corner and both I_REF, lead
+    0.08 ns at ff_hot, 5 uA; NB's MIM doubled to 40 pF: kick 1.38 mV, lead 2.8 ns there
+    (tt 26.8 / 22.2 ns, ss_cold 50.3 / 36.4 ns, ff_hot 2.8 / 12.3 ns at 5 / 20 uA).
