@@ -1,9 +1,10 @@
 # DIETRA: 4-bit current-mode flash ADC on SKY130.
 #   make          build every netlist from source, then run the whole circuit at the
 #                 typical corner (function bench, I_REF 5 and 20 uA) and print its codes
-#   make netlists leaf netlists (xschem), the array, the encoder (Yosys -> kit cells)
-#   make test     what CI runs: the measurement tests, then `signoff run` whole
-#   make signoff  `signoff run signoff/dietra.toml` alone
+#   make netlists leaf netlists (xschem), the array and its layout, the encoder (Yosys -> kit cells)
+#   make test     what CI runs: the measurement tests, then `signoff run` whole on both configurations
+#   make signoff  `signoff run` on signoff/dietra.toml and signoff/dietra_array.toml alone
+#   make layout, layout-png, crossings, keeper: see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
@@ -15,11 +16,12 @@ export PDK_ROOT
 include mk/xschem.mk
 include mk/encoder.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
 
-netlists: xschem build/logic/dietra_encoder.spice array-check build/bench/dietra_core_keepers.spice
+netlists: xschem build/logic/dietra_encoder.spice array-check build/bench/dietra_core_keepers.spice layout
 
 # Bench-only copy of the core with an ammeter in each keeper's drain (keeper bench, R18).
 build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem
@@ -52,6 +54,7 @@ unit-tests: netlists
 
 signoff: netlists
 	signoff run signoff/dietra.toml
+	signoff run signoff/dietra_array.toml
 
 test: unit-tests signoff
 	@echo "== signoff/pending (open items, printed by CI)"

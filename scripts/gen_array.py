@@ -18,7 +18,6 @@ COPY_CASCODE = (120, 1.0, 12)  # pfet_01v8_lvt W, L, nf of each copy cascode and
 VCP_DIODE = (1.0, 2.0)  # pfet_01v8_lvt W, L of the copy-cascode bias diode, at I_REF/2
 DUMMY_UNITS = 94       # 18 x 18 unit sites: 230 active units (225 + MNR 2 + bias 3) and 94 dummies
 DUMMY_COPIES = 5       # two PMOS rows of 14 sites: 23 active (15 copies, 8 MPD fingers) and 5 dummies
-WIRE_FF = {"C": 20, "PB": 500, "IREF": 300, "VC": 100, "VK": 100, "VCP": 100}   # estimates
 
 
 def fet(name, d, g, s, b, model, w, l, nf=1):
@@ -105,7 +104,8 @@ def main(out):
         "* Bias-line capacitors (R1): a flip moves the group's X[k] and cascode by a few tenths",
         "* of a volt; through the units' Cgd and the cascodes' gates that charge lands on NB and",
         "* VC. NB's DC value is set by I_REF alone, so capacitance there only shrinks the kick.",
-        "* MIM (metal 3-4), to sit above the unit array: 8 x 5 pF on NB, 5 pF on VC, 2.5 pF on VK and VCP.",
+        "* MIM (metal 3-4): 8 x 5 pF on NB and 5 pF on VC over the unit array, 2.5 pF on VK and VCP",
+        "* over the bias rows beside it.",
         *[f"XCNB{i} IREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50" for i in range(8)],
         "XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         "XCVK VK VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35",
@@ -114,9 +114,8 @@ def main(out):
     ]
     lines += [f"XDU{i} VSS VSS VSS dietra_unit" for i in range(DUMMY_UNITS)]
     lines += [f"XDC{i} VDD VDD VDD dietra_copy" for i in range(DUMMY_COPIES)]
-    lines.append("* Wire loads, ESTIMATES until the array is drawn (removed once it is extracted).")
-    lines += [f"CW_C{k} C{k} VSS {WIRE_FF['C']}f" for k in range(GROUPS)]
-    lines += [f"CW_{net} {net} VSS {WIRE_FF[net]}f" for net in ("PB", "IREF", "VC", "VK", "VCP")]
+    lines.append("* No wire-load estimates: the array is drawn (layout/dietra_array.tcl), and every")
+    lines.append("* simulation of it uses the extracted layout, whose wiring capacitance replaces them.")
     lines.append(".ends dietra_array")
     Path(out).write_text("\n".join(lines) + "\n")
 

@@ -39,6 +39,8 @@ EXPECT = {
     "keeper_worst_first": {"keeper_pct_max": (0.4, 0.001), "keeper_pct_0": (0.4, 0.001)},
     "keeper_worst_last": {"keeper_pct_max": (0.6, 0.001), "keeper_pct_14": (0.6, 0.001)},
     "keeper_missing": None,
+    "first_known": {"first_lsb": (0.7, 0.002)},
+    "first_missing": None,
 }
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {dietra_copy: one PMOS copy finger of the input mirror} 60 -460 0 0 0.4 0.4 {}
-T {Gate line PB is MPD's diode in dietra_input; MPD is four of these
-fingers wide, so each copy carries I_in into comparator node C[k] (= D).} 60 -420 0 0 0.25 0.25 {}
+T {Gate line PB is MPD's cascoded diode in dietra_array; MPD is eight of these
+fingers wide, so each copy carries I_in into its cascode and comparator node C[k].} 60 -420 0 0 0.25 0.25 {}
 T {MP: W=200 L=3 nf=10 (20 um fingers)
-identical to each of MPD1..MPD4, so copy = MPD / 4 = I_in;
+identical to each of MPD's 8 fingers, so copy = MPD / 8 = I_in;
 WL = 600 um2 for copy matching (budget sigma <= 0.45 %
 at 72.5 uA), long L for output resistance} 440 -230 0 0 0.25 0.25 {layer=4}
 T {Every device: ad/as/pd/ps from W and nf (kit template), nrd = nrs = 0.14/W (the models' own default, as in the prototype),

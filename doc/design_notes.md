@@ -150,3 +150,42 @@ committed) where a note says so.
     (lvt, 2 um per unit) and VC's MIM to 5 pF: code 8 at every corner and both I_REF, lead
     0.08 ns at ff_hot, 5 uA; NB's MIM doubled to 40 pF: kick 1.38 mV, lead 2.8 ns there
     (tt 26.8 / 22.2 ns, ss_cold 50.3 / 36.4 ns, ff_hot 2.8 / 12.3 ns at 5 / 20 uA).
+16. **The input mirror's systematic ratio against the anode pole (attempts 2 and 3 at
+    gain_error).** A block run of dietra_input (N = 8) with the real array on PB: the first
+    cut's MNI (100 / 0.5 um, 5 um fingers) and self-cascodes (200 / 0.25 um lvt) carry MNM
+    1.5 to 2.0 % above 8 x MNI at ff_hot; the error follows V(PB) - V(ANODE) at 0.4 to 1 %/V
+    (cascode DIBL), and MNI's 50 um2 gives sigma(MNM:MNI) about 1.0 % at tt. A resized block
+    (MNI 35 / 1.6 um in 7 um fingers, self-cascodes 196 / 0.4 um): ratio +0.35 .. +0.61 % at
+    ff_hot, sigma 0.57 % at tt (200 mismatch samples), V(ANODE) 0.93 V at ss_cold, 320 uA; but
+    its 5.9 pF on ANODE puts the anode pole at 34 / 39 ns (tt / ff_hot, 40 uA), and the step
+    then read code 7 at ff_hot at both I_REF (t_cross 68 ns against 56 ns). Halving the
+    first cut's self-cascodes instead (100 / 0.25 um: less drain on PB) gained 17 ns of lead
+    at ff_hot, 5 uA (extracted array) but moved the ramp's gain error at ff_hot, 5 uA from
+    -2.7 % to -4.3 % and the staircase there read 18 wrong codes. Both taken back: the first
+    cut's input stays, and gain_error stays open (signoff/pending).
+17. **INV1's trip level and the keeper at ss_cold.** At ss_cold, 20 uA, keeper 14 carried
+    1.4 % of its group at the trip (ammeter copy of the array, scratch deck): C[14] trips at
+    INV1's VM, 0.76 V, too low for the sink cascode to saturate, so X[14] sat 45 mV under XR
+    and the keeper's gap shrank. P1 of INV1 3 um (was 1 um): ss_cold, 20 uA gain error -1.43
+    -> -1.05 %; P1 6 um moved no gain error further and cost 4 ns of step lead at ff_hot, 5 uA.
+    P1 = 3 um stays.
+18. **The drawn array slows the step at ff_hot, 5 uA (attempt 4 at step_code).** With the
+    extracted array (X[7] carries 201 fF of common-centroid strap and track) the step at
+    ff_hot, 5 uA reads code 7 (lead -9.6 ns; schematic without wire loads 2.4 ns). Scratch
+    schematic runs at ff_hot, 5 uA: sink cascodes at L = 0.15 um (a third of the gate
+    charge while in triode) +9.2 ns of lead; NB's MIM 70 pF instead of 40 pF +2.5 ns. The
+    layout script drew no cascode under L = 0.5 um without met1 spacing errors; half-width
+    cascodes (1 um per unit at L = 0.5 um, drawn and extracted: lead +5.0 ns, code 8) starve
+    VC at ss_cold, 20 uA (gain error -9.1 %, step code 9): Vgs(cascode) + XR there is 1.5 V,
+    which MBP2 cannot reach from 1.62 V; 1.5 um per unit with MBP, MBP2 twice as wide still
+    read -5.3 % and code 9. Taken back to 2 um per unit; step_code at ff_hot, 5 uA stays open
+    with this figure.
+19. **Falling into the dark at ff_hot, 5 uA.** The staircase's last step (1 -> 0.25 LSB) reads
+    code 1 at its second edge: comparator 0 releases 850 ns after the step (waveform of a
+    scratch copy of the function deck). PB, with MPD's leg at 8 x 1.75 uA at 125 C, rises
+    over about 0.9 us towards VDD, and copy 0 leaves triode with a 0.35 LSB deficit. Not
+    fixed: the function row at ff_hot, 5 uA stays open with this case.
+20. **Crossings (R15), schematic, `make crossings`.** Every anode and first-transition figure
+    is within its row at the five crossing corners (doc/crossings.md). The step at ff, 1.62 V,
+    125 C, 5 uA reads code 7 (lead -2.1 ns), the same mechanism as note 18 at lower supply;
+    listed there and in the README with ff_hot's step.
