@@ -43,96 +43,23 @@ save v(code0) v(code1) v(code2) v(code3) v(vhalf) i(vam) v(t7ref) v(iref) v(ph)
 * TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md)
 option trtol=1
 tran 0.5n 3.4u 0 2n
-let tedge = 3.1u
-* the step's start: where the photocurrent leaves 4 LSB
-meas tran tstep when v(ph)=4.5 rise=1
-meas tran tcross when i(vam)=v(t7ref) rise=1 td=2.5u
-* sentinels: a comparator that never switches leaves its measure failed, and a failed meas
-* keeps the value it had; the figures that rest on these are printed only when measured
-let tvm = -1
-let tr4 = -1
-let tr5 = -1
-let tr6 = -1
-let tr7 = -1
-let tx7 = -1
-meas tran tvm when v(xdut.xcore.xg7.mid)=v(vhalf) fall=1 td=2.5u
-meas tran tr4 when v(xdut.t4)=v(vhalf) rise=1 td=2.5u
-meas tran tr5 when v(xdut.t5)=v(vhalf) rise=1 td=2.5u
-meas tran tr6 when v(xdut.t6)=v(vhalf) rise=1 td=2.5u
-meas tran tr7 when v(xdut.t7)=v(vhalf) rise=1 td=2.5u
-meas tran nb0 find v(iref) at=2.9u
-meas tran nbmax max v(iref) from=2.9u to=3.1u
-meas tran nbmin min v(iref) from=2.9u to=3.1u
-* CODE 40 ns after the edge, and 40 ns after the next one
-let vh = v(vhalf)[0]
-meas tran b0 find v(code0) at=3.14u
-meas tran b1 find v(code1) at=3.14u
-meas tran b2 find v(code2) at=3.14u
-meas tran b3 find v(code3) at=3.14u
-meas tran d0 find v(code0) at=3.34u
-meas tran d1 find v(code1) at=3.34u
-meas tran d2 find v(code2) at=3.34u
-meas tran d3 find v(code3) at=3.34u
-let code = (b0 gt vh) + 2 * (b1 gt vh) + 4 * (b2 gt vh) + 8 * (b3 gt vh)
-let code_down = (d0 gt vh) + 2 * (d1 gt vh) + 4 * (d2 gt vh) + 8 * (d3 gt vh)
-let t_cross_ns = (tcross - tstep) / 1n
-compose dnb values $&nbmax $&nbmin
-let dv_nb_mv = 1000 * vecmax(abs(dnb - nb0))
-print code code_down t_cross_ns dv_nb_mv
-compose trs values $&tr4 $&tr5 $&tr6 $&tr7
-if vecmin(trs) > 0
-  let lead_ns = (3.1u - vecmax(trs)) / 1n
-  print lead_ns
-else
-  echo "lead_ns not printed: T4..T7 did not all rise"
-end
-* PB and the pin current: levels before the step and at the end of the 8 LSB level
-meas tran pb4 find v(xdut.xcore.pb) at=2.9u
-* the 8 LSB level ends 200 ns after the step starts
-let t8 = tstep + 195n
-meas tran pb8 find v(xdut.xcore.pb) at=$&t8
-meas tran ia4 find i(vam) at=2.9u
-meas tran ia8 find i(vam) at=$&t8
-let pb63 = pb4 + 0.632 * (pb8 - pb4)
-let ia63 = ia4 + 0.632 * (ia8 - ia4)
-meas tran tpb63 when v(xdut.xcore.pb)=$&pb63 fall=1 td=2.9u
-meas tran tia63 when i(vam)=$&ia63 rise=1 td=2.9u
-let t_pb_ns = (tpb63 - tia63) / 1n
-print t_pb_ns
-* X[7]: its level before the step and when INV1 of comparator 7 switches
-if tvm > 0
-  let t_vm_ns = (tvm - tstep) / 1n
-  print t_vm_ns
-  meas tran x7a find v(xdut.xcore.xar.x7) at=2.9u
-  meas tran x7b find v(xdut.xcore.xar.x7) at=$&tvm
-  let x790 = x7a + 0.9 * (x7b - x7a)
-  meas tran tx7 when v(xdut.xcore.xar.x7)=$&x790 rise=1 td=2.9u
-  if tx7 > 0
-    let x7_rise_ns = (tx7 - tcross) / 1n
-    print x7_rise_ns
-  end
-else
-  echo "t_vm_ns and x7_rise_ns not printed: comparator 7 did not switch"
-end
-let i0 = floor(tstep / 0.5n)
-* linearize makes a new plot on a 0.5 ns grid, in which the rest is computed
-linearize v(xdut.xcore.pb)
-* rebound of PB above its running minimum, step to edge
-let pb = v(xdut.xcore.pb)
-let i = tran1.i0
-let iend = floor(3.1u / 0.5n)
-let pbmin = pb[i]
-let reb = 0
-while i <= iend
-  if pb[i] < pbmin
-    let pbmin = pb[i]
-  end
-  if pb[i] - pbmin > reb
-    let reb = pb[i] - pbmin
-  end
-  let i = i + 1
-end
-let dv_pb_mv = 1000 * reb
-print dv_pb_mv
+* the measurement (benches/step_measure.inc) reads these names
+let s_ph = v(ph)
+let s_iin = i(vam)
+let s_t7ref = v(t7ref)
+let s_mid7 = v(xdut.xcore.xg7.mid)
+let s_t4 = v(xdut.t4)
+let s_t5 = v(xdut.t5)
+let s_t6 = v(xdut.t6)
+let s_t7 = v(xdut.t7)
+let s_nb = v(iref)
+let s_pb = v(xdut.xcore.pb)
+let s_x7 = v(xdut.xcore.xar.x7)
+let s_c0 = v(code0)
+let s_c1 = v(code1)
+let s_c2 = v(code2)
+let s_c3 = v(code3)
+let s_vh = v(vhalf)
+.include step_measure.inc
 .endc
 .end

@@ -41,7 +41,13 @@ EXPECT = {
     "keeper_missing": None,
     "first_known": {"first_lsb": (0.7, 0.002)},
     "first_missing": None,
+    "step_known": {"code": (8, 0), "code_down": (5, 0), "t_cross_ns": (87.375, 0.05), "dv_nb_mv": (3, 0.01),
+                   "lead_ns": (39.5, 0.05), "t_pb_ns": (12.64, 0.1), "t_vm_ns": (110.375, 0.05),
+                   "x7_rise_ns": (16.5, 0.1), "dv_pb_mv": (5, 0.01)},
+    "step_no_switch": {"code": (7, 0), "code_down": (5, 0)},
 }
+# figures that a case must not print (they rest on a measure that fails there)
+ABSENT = {"step_no_switch": ("lead_ns", "t_vm_ns", "x7_rise_ns")}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
 
@@ -64,7 +70,8 @@ def run(case):
         return (not named), ("no figure printed" if not named else f"printed {named} although its input is missing")
     if done.returncode != 0:
         return False, f"ngspice exit {done.returncode}"
-    wrong = []
+    wrong = [f"{name} printed although it rests on a measure that failed"
+             for name in ABSENT.get(case, ()) if name in printed]
     for name, (value, tol) in want.items():
         if name not in printed:
             wrong.append(f"{name} not printed")
