@@ -25,3 +25,169 @@ row; *low* a figure or a check of the process.
      - Fix, or the reason for none
      - Test or run
      - What it showed
+   * - R1
+     - Flips kick NB and PB: the 4 -> 8 LSB step, groups 4..6 leave triode and lift every
+       sink about 10 %
+     - high
+     - A cascode and a keeper per group, NB and PB stiff (N:1 turnaround); MIM capacitors
+       on the bias lines (40 pF on NB, 5 pF on VC, 2.5 pF on VK and VCP); the keep level
+       held above the units' 98 % saturation point up to the largest deficit (revision 2,
+       design notes 8, 10, 15)
+     - step bench: dv_nb_mv, dv_pb_mv, lead_ns, 4 -> 8 and 8 -> 4, both I_REF, every corner;
+       ramp: extra_crossings
+     - §R1§
+   * - R2
+     - Copy area against the PB pole: PB carries 20 to 30 pF, tau 45 to 106 ns
+     - high
+     - N:1 turnaround, N = 8 in revision 2 (R17)
+     - step bench prints t_pb_ns (PB's lag behind the pin current at 63 %)
+     - §R2§
+   * - R3
+     - The step's budget left out the detector pole and under-counted C[k]
+     - high
+     - One charge budget for the step; MNI in weak inversion; C[k] without the copy's drain
+       (copy cascodes, R11); INV1's trip raised for the keeper (note 17)
+     - step bench: t_cross_ns, t_vm_ns, lead_ns; the crossings' step runs
+     - §R3§
+   * - R4
+     - A 1 MOhm beside the I_REF source steals 7 to 15 % at 5 uA
+     - high
+     - Pin model 1 GOhm with 2 pF in every bench; project row iref_pin
+     - function prints iref_err_pct; test case function_leaky_pin reads -9.09 %
+     - §R4§
+   * - R5
+     - Gain error had no budget
+     - medium
+     - Budgets R14 and R19; project rows gain_error and gain_sigma
+     - ramp prints gain_err_pct
+     - see R14
+   * - R6
+     - Waking from dark: the first reads of a level after the dark read 0
+     - high
+     - Staircase at mid-code with a 5 us first level; 0.1 LSB pedestal cancelled in every
+       group; wake time in the datasheet
+     - function (staircase), wake bench
+     - §R6§
+   * - R7
+     - MNM loses headroom at ss, 1.62 V, 125 C, where no locked corner looks
+     - medium
+     - Budget MNM's margin over ss_cold and ss / 1.62 V / 125 C; self-cascoded MNI and MNM
+     - anode bench (mnm_margin_v: the MNMC output's margin over Vdsat), ss_cold and the
+       crossing ss_lowv_hot
+     - §R7§
+   * - R8
+     - Power's sign, and DNL or INL as a signed maximum
+     - medium
+     - p_mw = -VDD avg(i(VDD)) + V(IREF) I_REF; DNL and INL as largest magnitude
+     - tests/run_tests.py (power_known, ramp_worst_first and _last, keeper_worst_first and
+       _last)
+     - §R8§
+   * - R9
+     - The encoder's SPICE had no supply ports
+     - high
+     - Ports clk rst_n t0..t14 code0..code3 VDD VSS, kit cells' supplies mapped by name
+     - benches/encoder_tt.spice; function_tt
+     - CODE bits at 19 uV in reset, encoder current flows when clocked (first cut); function_tt
+       0 wrong codes (§FTT§)
+   * - R10
+     - CI time: a slow ramp without a step limit takes hours
+     - medium
+     - Ramp 16 LSB in 200 us with TMAX 20 ns, interpolated thresholds
+     - CI log's wall time
+     - §R10§
+   * - R11
+     - At ff_hot the keep level fell into the units' triode edge (X[7] 0.21 V); C[k]
+       carried the copy's 200 um drain
+     - high
+     - Keepers at 5 um per unit, their bias replica at the largest deficit's density, YR
+       above Vdsat + 50 mV and the 98 % point at every corner; a PMOS cascode between each
+       copy and C[k], the same on MPD (notes 13, 15)
+     - step bench at every corner, both I_REF; DC runs of an ammeter copy of the array
+     - §R11§
+   * - R12
+     - A fast falling input (8 -> 4 LSB) reads one code high
+     - low
+     - None: a keeper that keeps the copies saturated costs about 11.5 mW at full scale
+       against the 10 mW row. Stated as a datasheet figure (code_down)
+     - step bench prints code_down at every corner, both I_REF
+     - §R12§
+   * - R13
+     - MPD was not in the drawn array
+     - medium
+     - MPD's 8 fingers and their cascodes in dietra_array, spread among the copies in two
+       PMOS rows with dummies
+     - LVS of the array (signoff/dietra_array.toml); gain_err_pct on the extracted array
+     - LVS matches with MPD in the array (§LVS§)
+   * - R14
+     - Gain error over budget, systematic and random (first cut: -3.1 % at ff_hot, 5 uA;
+       about 2 % sigma at 5 uA)
+     - high
+     - Copy cascodes matched on MPD, 8 / 5 um units, INV1's trip raised; three attempts on
+       the input mirror and the trip (notes 14, 16, 17). Not met: the copy cascodes' DIBL at
+       ff_hot and the input mirror's ratio against the anode pole
+     - project rows gain_error (every corner, both I_REF) and gain_sigma (8 samples);
+       function at every corner; function_mismatch
+     - §R14§
+   * - R15
+     - The crossings were in no configuration
+     - medium
+     - crossings/dietra_crossings.toml (outside signoff/), make crossings
+     - doc/crossings.md (schematic)
+     - All anode and first-transition figures within their rows at the five crossings; the
+       step at ff, 1.62 V, 125 C, 5 uA reads 7 (lead -2.1 ns), listed with ff_hot's step
+       (note 20)
+   * - R16
+     - The review table was not where the specification puts it
+     - low
+     - This file, doc/design_review.rst; docs/ moved to doc/
+     - this file
+     - answered
+   * - R17
+     - The PB pole was 2 to 3 times its budget (N = 4: 34 ns at tt, 43 ns at ff_hot, 5 uA)
+     - high
+     - N = 8 (MNM = 8 x MNI, MPD 8 fingers); the copy cascodes on their own bias line VCP
+       add no gate to PB
+     - step bench: t_pb_ns at every corner, both I_REF
+     - §R17§
+   * - R18
+     - A higher keep level leaves the keeper on at the trip
+     - medium
+     - XR 0.29 to 0.31 V above YR at 125 C (7 nUt); INV1's trip raised so the sink cascode
+       saturates at the trip (note 17); MNR's drain held by MCR at the units' level
+     - keeper bench (make keeper: each keeper's current at its trip, three corners, both
+       I_REF, schematic)
+     - §R18§
+   * - R19
+     - The gain sum left out T_14's own error
+     - medium
+     - Units 8 / 5 um (4 x the first cut's area, W/L kept)
+     - gain_sigma, function_mismatch
+     - §R19§
+   * - R20
+     - MNI:MNM's matching and the anode pole pull against each other
+     - high
+     - Sized together against the step at ff_hot: the matched input (56 um2 MNI, sigma
+       0.57 %) put the anode pole at 39 ns at ff_hot and lost the step at both I_REF, so the
+       first cut's fast MNI stays (note 16)
+     - step at ff_hot, 5 uA: t_cross_ns, t_pb_ns; block runs of the input mirror
+     - t_cross 55.9 ns (first cut's MNI) against 67.9 ns (matched MNI) at ff_hot, 5 uA
+   * - R21
+     - The step's budget left out X[7]'s rise
+     - high
+     - Keeper replica at the largest density, half-width lvt sink cascodes tried and taken
+       back (ss_cold headroom, note 18)
+     - step bench prints x7_rise_ns
+     - §R21§
+   * - C1
+     - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
+     - high
+     - Units and MNR at 4 x the area; rows step_mismatch (8 samples) and function_mismatch
+       (4 samples) at tt
+     - step_mismatch, function_mismatch, gain_sigma
+     - §C1§
+   * - C2
+     - Only rising inputs were tested (second review)
+     - medium
+     - The staircase runs up and back down; the step bench runs 8 -> 4 too
+     - function (both directions), step (code_down)
+     - §C2§

@@ -55,36 +55,53 @@ capacitors (bottom left), bias rows (bottom right).
 
 ## Results
 
-All figures are from the **schematic** (ngspice, sky130 combined models, estimated wire
-loads; no layout is drawn yet), from the whole `signoff run signoff/dietra.toml` of
-2026-12-23 (issue 1), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows with 8 fixed-seed mismatch
-samples at each corner, and the two project rows step_mismatch and function_mismatch with
-8 and 4 samples at tt. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
-this state is SIGNOFF OPEN, with every miss in signoff/pending.
+Every figure below is from the whole `signoff run signoff/dietra.toml` of 2026-12-24
+(revision 2) with the comparator array **extracted** from its drawn layout (Magic, C only;
+the input, gain stages and encoder are schematic / kit-cell netlists), at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C), I_REF 5 and
+20 uA; the ramp rows with 8 fixed-seed mismatch samples at every corner, step_mismatch and
+function_mismatch with 8 and 4 samples at tt. The array's own configuration
+(`signoff run signoff/dietra_array.toml`, same day) passes whole: DRC (KLayout and Magic),
+LVS (netgen), extraction, and its first_transition row. Only the last line of a
+`signoff run`, SIGNOFF PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF OPEN,
+with every miss in signoff/pending.
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | schematic | met |
-| function: the same, every corner | 0 | 19 | ff_hot, 5 uA | schematic | missed (pending) |
-| dnl | <= 0.5 LSB | 0.263 LSB | ss_cold, 5 uA, seed 6 | schematic | met |
-| inl | <= 0.5 LSB | 0.322 LSB | ss_cold, 5 uA, seed 6 | schematic | met |
-| first_transition | 0.1 .. 0.9 LSB | 0.423 .. 0.531 LSB | ff_hot / ss_cold | schematic | met |
-| dnl_stretch | <= 0.3 LSB | 0.263 LSB | ss_cold, 5 uA | schematic | met (stretch) |
-| step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, both I_REF | schematic | missed (pending); 8 at tt and ss_cold |
-| step_lead | >= 50 ns | -4.2 ns (9.3 ns at tt) | ff_hot, 20 uA | schematic | missed (stretch) |
-| anode | <= 1.1 V | 0.780 V | ss_cold, 20 uA, 320 uA | schematic | met |
-| power | <= 10 mW | 6.51 mW | tt, 20 uA, 16 LSB | schematic | met |
-| iref_pin (project row, R4) | +-0.1 % | -0.014 % | ss_cold, 5 uA | schematic | met |
-| step_mismatch (project row, C1): code after the step, 8 samples | 8 | 8 | tt, both I_REF | schematic | met |
-| function_mismatch (project row, C1): wrong codes, 4 samples | 0 | 24 | tt, 5 uA, sample 2 | schematic | missed (pending) |
-| model_agreement, logic_bench, logic_reset, slacks, route_violations | | no bench yet | | | pending (issue 3) |
+| function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | extracted | met |
+| function: the same, every corner | 0 | 2 | ff_hot, 5 uA (the fall into 0.25 LSB) | extracted | missed (pending) |
+| dnl (8 samples) | <= 0.5 LSB | 0.185 LSB | ss_cold, 5 uA | extracted | met |
+| inl (8 samples) | <= 0.5 LSB | 0.169 LSB | ss_cold, 20 uA | extracted | met |
+| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.467 .. 0.551 LSB | ss_cold 20 uA / tt and ss_cold 5 uA | extracted | met |
+| dnl_stretch | <= 0.3 LSB | 0.185 LSB | ss_cold, 5 uA | extracted | met (stretch) |
+| step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, 5 uA (lead -9.6 ns) | extracted | missed (pending); 8 elsewhere |
+| step_lead (20 uA) | >= 50 ns | 8.3 ns | ff_hot | extracted | missed (stretch) |
+| anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
+| power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
+| first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | §FTA§ | tt, both I_REF | extracted | met |
+| iref_pin (project row, R4) | +-0.1 % | §IREF§ | | extracted | met |
+| step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.9 ns) | extracted | missed (pending); 8 in the other 15 |
+| function_mismatch (project row, C1), 4 samples | 0 | §FM§ | tt | extracted | §FMS§ |
+| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | §GE§ | | extracted | missed (pending) |
+| gain_sigma (project row, R19), sigma of 8 samples | <= 1.0 % | 1.58 % (ss_cold, 5 uA); 0.69 .. 1.31 % elsewhere | | extracted | missed (pending) |
+| model_agreement, logic_bench, logic_reset, slacks, route_violations | | not built yet | | | pending |
 
-Datasheet figures without a row (tt, schematic, `signoff sim ... --corner tt`): wake from
-dark to 1 LSB 416 ns at 5 uA and 136 ns at 20 uA (wake bench); NB kick during the 4 -> 8
-step 0.74 mV (5 uA) and 1.20 mV (20 uA); the fast 8 -> 4 step reads code 5, not 4 (step
-bench, code_down; open, see signoff/pending). The review of the plan and what each run
-showed: docs/design-review.md; design failures and their fixes: docs/design-notes.md.
+Datasheet figures without a row (the same run unless named; extracted array):
+- Step 4 -> 8 LSB, per corner (5 / 20 uA): lead 19.3 / 19.7 ns (tt), 44.8 / 35.7 ns
+  (ss_cold), -9.6 / 8.3 ns (ff_hot); input passes T_7 (t_cross) 49.3 / 31.3, 45.7 / 30.4,
+  55.9 / 32.8 ns; PB's lag (t_pb) 27.5 / 12.5, 21.3 / 9.9, 36.9 / 17.3 ns; X[7]'s rise 66 /
+  24, 49 / 9, 83 / 33 ns; NB kick 0.77 / 0.90, 0.54 / 0.55, 1.63 / 2.18 mV; PB rebound 0 mV.
+- Falling step 8 -> 4 LSB with the same lead (R12, code_down): reads 5, not 4, at every
+  corner and both I_REF (no row binds it; a keeper on the copies would cost about 11.5 mW).
+  The staircase's 1 us falling levels read right except the fall into 0.25 LSB at ff_hot,
+  5 uA (row function).
+- Crossings (R15, schematic, doc/crossings.md): every anode and first-transition figure
+  within its row at ff / 1.62 V / 125 C, ss / 1.62 V / 125 C, ff / 1.98 V / -40 C and tt with
+  passives high and low; the step at ff / 1.62 V / 125 C, 5 uA reads 7 (lead -2.1 ns).
+- The drawn array: 332 x 333 um; 14.2 pF of extracted wiring; C[k] wiring 17.5 .. 28.3 fF.
+
+The review of the plan and what each run showed: doc/design_review.rst; design failures and
+their fixes: doc/design_notes.md.
 
 ## Use
 

@@ -189,3 +189,10 @@ committed) where a note says so.
     is within its row at the five crossing corners (doc/crossings.md). The step at ff, 1.62 V,
     125 C, 5 uA reads code 7 (lead -2.1 ns), the same mechanism as note 18 at lower supply;
     listed there and in the README with ff_hot's step.
+21. **step_mismatch lost at tt, 5 uA on the extracted array.** The first cut read code 8 in
+    all 8 samples at tt (leads 6.1 .. 36.4 ns at 5 uA); revision 2, extracted, reads 8 in 15
+    of 16 and 7 in sample 8 at 5 uA (lead -3.9 ns; the others 9.4 .. 33.2 ns, nominal
+    19.3 ns). Cause: the same X[7] climb as note 18 (x7_rise 82 ns in sample 8 against 66 ns
+    nominal), with that sample's random gain error lifting T_7 (its ramp reads T_14 high) so
+    the overdrive shrinks. The levers tried for note 18 either starve VC at ss_cold or cost
+    the staircase at ff_hot (note 16); step_mismatch stays open with step_code.
