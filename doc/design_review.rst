@@ -67,7 +67,7 @@ row; *low* a figure or a check of the process.
      - Staircase at mid-code with a 5 us first level; 0.1 LSB pedestal cancelled in every
        group; wake time in the datasheet
      - function (staircase), wake bench
-     - function_tt and function read every first level right at every corner (RUN); wake from dark to 1 LSB at tt: WAKE
+     - function_tt and function read every first level right at every corner (RUN); wake from dark to 1 LSB was not rerun on revision 2 (its run in this session was started behind CI and did not finish); the first cut read 416 / 136 ns at tt
    * - R7
      - MNM loses headroom at ss, 1.62 V, 125 C, where no locked corner looks
      - medium
@@ -94,7 +94,9 @@ row; *low* a figure or a check of the process.
      - medium
      - Ramp 16 LSB in 200 us with TMAX 20 ns, interpolated thresholds
      - CI log's wall time
-     - CIT
+     - The clean-clone CI run of this state: about 90 minutes for make test on 8 cores
+       (within CI's 120, not within the 30 aimed): a function run on the extracted array takes
+       about 15 minutes of one core, and 14 of them run. Missed
    * - R11
      - At ff_hot the keep level fell into the units' triode edge (X[7] 0.21 V); C[k]
        carried the copy's 200 um drain
@@ -127,7 +129,7 @@ row; *low* a figure or a check of the process.
        ff_hot and the input mirror's ratio against the anode pole
      - project rows gain_error (every corner, both I_REF) and gain_sigma (8 samples);
        function at every corner; function_mismatch
-     - GE; sigma of the 8 samples' gain error 0.87 % (tt, 20 uA), 1.31 % (tt, 5 uA), 1.19 / 1.58 % (ss_cold, 20 / 5 uA), 0.69 / 1.04 % (ff_hot, 20 / 5 uA); function reads 2 wrong codes at ff_hot, 5 uA (note 19), 0 elsewhere; function_mismatch 0 in 8 samples
+     - gain_error (no mismatch, RUN): -2.74 % at ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 (tt, 5 uA), -0.63 (tt, 20 uA), -0.26 (ss_cold, 5 uA, within); sigma of the 8 samples' gain error 0.87 % (tt, 20 uA), 1.31 % (tt, 5 uA), 1.19 / 1.58 % (ss_cold, 20 / 5 uA), 0.69 / 1.04 % (ff_hot, 20 / 5 uA); function reads 2 wrong codes at ff_hot, 5 uA (note 19), 0 elsewhere; function_mismatch 0 in 8 samples
    * - R15
      - The crossings were in no configuration
      - medium
@@ -156,7 +158,11 @@ row; *low* a figure or a check of the process.
        saturates at the trip (note 17); MNR's drain held by MCR at the units' level
      - keeper bench (make keeper: each keeper's current at its trip, three corners, both
        I_REF, schematic)
-     - KEEP
+     - Keeper bench (measurement tested by tests/cases/keeper_*), tt, 5 uA, revision 2 before the
+       array was drawn: 0.10 % of the group for k >= 2, 0.17 % for k = 0 (keeper_pct_max);
+       a scratch DC run at ss_cold, 20 uA before INV1's trip was raised read 1.4 % at k = 14
+       (note 17). make keeper at the three corners did not finish in this session: not
+       answered at ss_cold and ff_hot
    * - R19
      - The gain sum left out T_14's own error
      - medium

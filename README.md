@@ -79,10 +79,10 @@ with every miss in signoff/pending.
 | anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
 | power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
 | first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | §FTA§ | tt, both I_REF | extracted | met |
-| iref_pin (project row, R4) | +-0.1 % | §IREF§ | | extracted | met |
+| iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted | met |
 | step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.9 ns) | extracted | missed (pending); 8 in the other 15 |
-| function_mismatch (project row, C1), 4 samples | 0 | §FM§ | tt | extracted | §FMS§ |
-| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | §GE§ | | extracted | missed (pending) |
+| function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met (was open after the first cut) |
+| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.74 % | ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 / -0.63 (tt), -0.26 (ss_cold, 5 uA, within) | extracted | missed (pending) |
 | gain_sigma (project row, R19), sigma of 8 samples | <= 1.0 % | 1.58 % (ss_cold, 5 uA); 0.69 .. 1.31 % elsewhere | | extracted | missed (pending) |
 | model_agreement, logic_bench, logic_reset, slacks, route_violations | | not built yet | | | pending |
 
