@@ -78,7 +78,7 @@ with every miss in signoff/pending.
 | step_lead (20 uA) | >= 50 ns | 8.3 ns | ff_hot | extracted | missed (stretch) |
 | anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
 | power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
-| first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | §FTA§ | tt, both I_REF | extracted | met |
+| first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.478 .. 0.551 LSB | tt, 20 / 5 uA (signoff runs this sampled row at tt only) | extracted | met |
 | iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted | met |
 | step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.9 ns) | extracted | missed (pending); 8 in the other 15 |
 | function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met (was open after the first cut) |
