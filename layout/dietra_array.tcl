@@ -944,22 +944,18 @@ taprail p [expr {$XVSSL-.5}] $XKEND [expr {$YK+.3}]
 tocol VSS [expr {$YK+.3}] 1 $XKEND
 hline metal1 [expr {$XIREF-.2}] $XKEND $YI 0.3
 tocol IREF $YI 1 $XKEND
-hline metal1 0 $XKEND $YV 0.4
-tocol VDD $YV 1 $XKEND
-# the keepers' drain current (up to a group's current each) also on a met4 line, with a
-# stack in the middle of every slot (clear of the X rise and the C wire)
-hline metal4 0 $XKEND $YV 1.6
-tocol VDD $YV 4 $XKEND
-foreach xm $SLOTMID {stack $xm $YV 1 4}
-hline metal1 0 $XKEND $YVK 0.3
-tocol VK $YVK 1 $XKEND
-hline metal1 0 $XKEND $YV2 0.4
-tocol VDD $YV2 1 $XKEND
-hline metal4 0 $XKEND $YV2 1.6
-tocol VDD $YV2 4 $XKEND
-foreach xm $SLOTMID {stack $xm $YV2 1 4}
-hline metal1 0 $XKEND $YVK2 0.3
-tocol VK $YVK2 1 $XKEND
+# each of the two keeper rows: its VDD line (met1), the keepers' drain current (up to a
+# group's current each) also on a met4 line with a stack in the middle of every slot (clear
+# of the X rise and the C wire), and its VK line
+foreach yv [list $YV $YV2] yvk [list $YVK $YVK2] {
+    hline metal1 0 $XKEND $yv 0.4
+    tocol VDD $yv 1 $XKEND
+    hline metal4 0 $XKEND $yv 1.6
+    tocol VDD $yv 4 $XKEND
+    foreach xm $SLOTMID {stack $xm $yv 1 4}
+    hline metal1 0 $XKEND $yvk 0.3
+    tocol VK $yvk 1 $XKEND
+}
 # a second substrate tap rail under MC[k] (latch-up: every ndiff within 15 um of a tap)
 taprail p 0 $XKEND $YPT2
 tocol VSS $YPT2 1 $XKEND
