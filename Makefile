@@ -4,7 +4,7 @@
 #   make netlists leaf netlists (xschem), the array and its layout, the encoder (Yosys -> kit cells)
 #   make test     what CI runs: the measurement tests, then `signoff run` whole on both configurations
 #   make signoff  `signoff run` on signoff/dietra.toml and signoff/dietra_array.toml alone
-#   make layout, layout-png, crossings, keeper: see README.md
+#   make layout, layout-png, crossings, keeper, datasheet: see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
@@ -17,6 +17,8 @@ include mk/xschem.mk
 include mk/encoder.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/datasheet.mk
+include flow/flow.mk
 
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
@@ -51,6 +53,9 @@ typical: netlists
 
 unit-tests: netlists
 	python3 tests/run_tests.py
+	python3 tests/test_datasheet.py
+	python3 flow/test_report.py
+	python3 tests/encoder/test_benches.py
 
 signoff: netlists
 	signoff run signoff/dietra.toml

@@ -1,0 +1,924 @@
+#!/usr/bin/env python3
+"""DIETRA datasheet generator: writes doc/datasheet.md from one whole sign-off run.
+
+Reads (all paths relative to the repository root unless absolute):
+  --spec DIR          build/signoff/dietra/spec of a whole `signoff run signoff/dietra.toml`:
+                      table.md, values.csv and the run folders BENCH/CORNER_iref_I[_sample_N]/
+                      (run.log, cells.spice); the netlists simulated are DIR/../netlists/
+  --array-spec DIR    the same for signoff/dietra_array.toml (the drawn array's configuration)
+  --config, --array-config   the two configurations that the run used (their includes are
+                      followed), which name each row, its figure, unit, conditions and origin
+  --wake DIR          the wake bench's runs (signoff sim ... wake --out DIR/wake_C_I)
+  --crossings FILE    doc/crossings.md (the crossing corners' record)
+  --readme FILE       README.md (the block diagram is taken from it)
+  --top FILE          cells/dietra.spice (the pins are read from its .subckt line)
+  --pending FILE      signoff/pending (open items named beside rows)
+  --plots DIR         where the datasheet's PNGs are (their tEXt 'Source' names their run)
+  --commit, --date    the run's commit and date, as given (the run's files do not hold them)
+  --out FILE          doc/datasheet.md
+
+Sources: signoff's table.md and values.csv say "schematic" for every row of a configuration
+of kind models, also where a cell has a layout key and its extraction was simulated in its
+place; so each row's source is named from what its run simulated: the first line of each
+netlist in netlists/ ('* CELL, extracted by Magic', or a CELL.schematic.spice) and the cell
+heads of the cells.spice in the row's run folder.
+
+Standard library only (Python 3.11 or later, for tomllib). Exits non-zero, and writes nothing, when an input is missing or
+garbled: no table.md or values.csv, a table line or status it can't parse, a value that is
+not a number, a row of the configuration that the table lacks, a measured row without
+values (or values under a row marked not measured), a netlist whose first line names no
+source, a run log without a figure that it must hold.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+import zlib
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
+STATUS = re.compile(r"^(met|missed|not measured)(?: on the (schematic|layout))?( \(stretch\))?$")
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<conds>(?: [a-z_]+=[^ ,]+)*)"
+                   r"(?: sample (?P<sample>\d+))?(?:, (?P<stat>.+))?$")
+# Figures of command benches stand on no transistor netlist.
+COMMAND_SOURCE = {"model": "model (against the transistors)", "encoder_bench": "model and RTL",
+                  "encoder_reset": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
+# The top cell's pins, in the order of cells/dietra.spice.
+PINS = {
+    "ANODE": ("in", "analog, current", "SiPM anode current into the input diode, 0 .. 16 I_REF "
+              "(row anode: at most 1.1 V on the pin at 320 uA)"),
+    "IREF": ("in", "analog, current", "reference current I_REF = 1 LSB, 5 .. 20 uA, fed into the pin "
+             "(the cascoded NMOS diode MNR; NB = IREF)"),
+    "CLK": ("in", "digital", "retiming clock, 5 MHz; CODE is sampled on its rising edge"),
+    "RST_N": ("in", "digital", "asynchronous reset of the encoder's register, active low"),
+    "CODE0": ("out", "digital", "code bit 0 (LSB), valid one encoder delay after CLK rises"),
+    "CODE1": ("out", "digital", "code bit 1"),
+    "CODE2": ("out", "digital", "code bit 2"),
+    "CODE3": ("out", "digital", "code bit 3 (MSB)"),
+    "VDD": ("supply", "power", "1.62 .. 1.98 V"),
+    "VSS": ("supply", "ground", "0 V; the substrate"),
+}
+
+
+class InputError(Exception):
+    """An input that is missing or can't be read: the datasheet is not written."""
+
+
+def fmt(value):
+    """A figure as the datasheet prints it: four significant digits, no trailing zeros."""
+    if value is None:
+        return "-"
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    text = f"{value:.4g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: {what} is missing")
+    return path.read_text(errors="replace")
+
+
+# ---------------------------------------------------------------- configuration
+
+def load_config(path, root):
+    """A configuration with its includes: every row with its origin file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(read_text(path, "configuration"))
+    except tomllib.TOMLDecodeError as err:
+        raise InputError(f"{path}: not TOML ({err})")
+    merged = {"corner": [], "spec": [], "bench": [], "cell": []}
+    includes = data.pop("include", [])
+    for inc in [includes] if isinstance(includes, str) else includes:
+        sub = load_config(root / inc, root)
+        for key in merged:
+            merged[key] += sub[key]
+        for key, value in sub.items():
+            if key not in merged:
+                merged.setdefault(key, value)
+    for key in merged:
+        for item in data.get(key, []):
+            if key == "spec":
+                item = dict(item, origin=str(path))
+            merged[key].append(item)
+    for key, value in data.items():
+        if key not in merged:
+            merged[key] = value
+    return merged
+
+
+def row_irefs(row):
+    """The I_REF values a row is judged at ([None] for a row without one)."""
+    iref = row.get("at", {}).get("iref")
+    if iref is None:
+        return [None]
+    return [iref] if isinstance(iref, str) else list(iref)
+
+
+# ---------------------------------------------------------------- a run's table and values
+
+def read_table(spec_dir, rows):
+    """signoff's spec/table.md: {row name: {limit, worst, unit, where, status...}}."""
+    path = Path(spec_dir) / "table.md"
+    lines = [line for line in read_text(path, "the run's table").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise InputError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    if header != TABLE_HEADER or not re.fullmatch(r"\|(---\|)+", lines[1].strip()):
+        raise InputError(f"{path}: unexpected header {lines[0]!r}")
+    by_about = {}
+    for row in rows:
+        by_about.setdefault(row.get("about", row["name"]), []).append(row)
+    found = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(TABLE_HEADER):
+            raise InputError(f"{path}: unparsed line {line!r}")
+        entry = dict(zip(TABLE_HEADER, cells))
+        match = STATUS.match(entry["Status"])
+        if not match:
+            raise InputError(f"{path}: unparsed status {entry['Status']!r}")
+        named = by_about.get(entry["Row"], [])
+        if len(named) != 1:
+            raise InputError(f"{path}: row {entry['Row']!r} is not one row of the configuration")
+        name = named[0]["name"]
+        if name in found:
+            raise InputError(f"{path}: row {name} twice")
+        if entry["Worst"]:
+            try:
+                worst = float(entry["Worst"])
+            except ValueError:
+                raise InputError(f"{path}: worst of {name} is not a number: {entry['Worst']!r}")
+        else:
+            worst = None
+        found[name] = {"limit": entry["Limit"], "worst": worst, "worst_where": entry["Where"],
+                       "unit": entry["Unit"], "state": match.group(1),
+                       "stretch": bool(match.group(3)), "netlist_word": match.group(2)}
+        if (found[name]["state"] == "not measured") != (worst is None):
+            raise InputError(f"{path}: row {name} is {found[name]['state']!r} with worst {entry['Worst']!r}")
+    missing = [row["name"] for row in rows if row["name"] not in found]
+    if missing:
+        raise InputError(f"{path}: rows of the configuration missing from the table: {', '.join(missing)}")
+    return found
+
+
+def read_values(spec_dir, rows):
+    """signoff's spec/values.csv: {row name: [(where, value)]} in the file's order."""
+    path = Path(spec_dir) / "values.csv"
+    text = read_text(path, "the run's values")
+    table = list(csv.reader(text.splitlines()))
+    if not table or table[0] != CSV_HEADER:
+        raise InputError(f"{path}: unexpected header {table[0] if table else 'none'}")
+    units = {row["name"]: row.get("unit", "") for row in rows}
+    values = {}
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(CSV_HEADER):
+            raise InputError(f"{path}:{number}: {len(fields)} fields, not {len(CSV_HEADER)}")
+        name, where, value, unit, _netlist = fields
+        if name not in units:
+            raise InputError(f"{path}:{number}: row {name!r} is not in the configuration")
+        if unit != units[name]:
+            raise InputError(f"{path}:{number}: unit {unit!r} of {name}, the configuration says {units[name]!r}")
+        if not WHERE.match(where):
+            raise InputError(f"{path}:{number}: unparsed place {where!r}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise InputError(f"{path}:{number}: {value!r} is not a number")
+        if not math.isfinite(number_value):
+            raise InputError(f"{path}:{number}: {value!r} is not a finite number")
+        values.setdefault(name, []).append((where, number_value))
+    return values
+
+
+def place_key(where, corners=()):
+    """Order of places on a tie: the configuration's corner order, I_REF, sample."""
+    match = WHERE.match(where)
+    corner = match.group("corner")
+    rank = corners.index(corner) if corner in corners else len(corners)
+    iref = re.search(r"iref=([0-9.]+)", match.group("conds"))
+    return (rank, corner, float(iref.group(1)) if iref else 0.0, int(match.group("sample") or 0), where)
+
+
+def least_greatest(values, corners=()):
+    """The least and the greatest (where, value); on a tie the first place in place_key's order,
+    whatever the order of the file."""
+    least = greatest = None
+    for where, value in values:
+        key = place_key(where, corners)
+        if least is None or (value, key) < (least[1], place_key(least[0], corners)):
+            least = (where, value)
+        if greatest is None or (-value, key) < (-greatest[1], place_key(greatest[0], corners)):
+            greatest = (where, value)
+    return least, greatest
+
+
+def run_folder(where):
+    """The run folder's name for a place of values.csv ('tt iref=5u sample 3' -> tt_iref_5u_sample_3)."""
+    match = WHERE.match(where)
+    name = match.group("corner")
+    for cond in match.group("conds").split():
+        key, value = cond.split("=", 1)
+        name += f"_{key}_{value}"
+    if match.group("sample"):
+        name += f"_sample_{match.group('sample')}"
+    return name
+
+
+def say_where(where):
+    """'ss_cold iref=5u sample 6' -> 'ss_cold, 5 uA, sample 6'."""
+    match = WHERE.match(where)
+    if not match:
+        return where
+    words = [match.group("corner")]
+    for cond in match.group("conds").split():
+        key, value = cond.split("=", 1)
+        words.append(say_iref(value) if key == "iref" else f"{key} {value}")
+    if match.group("sample"):
+        words.append(f"sample {match.group('sample')}")
+    if match.group("stat"):
+        words.append(match.group("stat"))
+    return ", ".join(words)
+
+
+def say_iref(iref):
+    return f"{iref[:-1]} uA" if iref and iref.endswith("u") else str(iref)
+
+
+def log_figures(path):
+    """Every 'name = number' of a run log; a line of that form that is not a number fails."""
+    found = {}
+    for name, value in FIGURE.findall(read_text(path, "run log")):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise InputError(f"{path}: unparsed figure {name} = {value}")
+    return found
+
+
+# ---------------------------------------------------------------- what was simulated
+
+def netlist_sources(netlists_dir):
+    """{cell: 'extracted by Magic' | 'schematic'} from the first line of each netlist simulated."""
+    folder = Path(netlists_dir)
+    if not folder.is_dir():
+        raise InputError(f"{folder}: the run's netlists are missing")
+    sources = {}
+    for path in sorted(folder.glob("*.spice")):
+        first = path.read_text(errors="replace").split("\n", 1)[0].strip()
+        extracted = re.match(r"^\* (\S+), extracted by (\S+)$", first)
+        if extracted:
+            sources[extracted.group(1)] = f"extracted by {extracted.group(2)}"
+        elif path.name.endswith(".schematic.spice"):
+            sources[path.name[: -len(".schematic.spice")]] = "schematic"
+        else:
+            raise InputError(f"{path}: its first line {first!r} names no source")
+    if not sources:
+        raise InputError(f"{folder}: no netlist")
+    return sources
+
+
+def cells_of_run(folder):
+    """The cells that one run simulated: the '* NAME[, extracted by X]' heads of its cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        return None
+    cells = {}
+    for line in path.read_text(errors="replace").splitlines():
+        head = re.match(r"^\* ([A-Za-z0-9_]+)(?:, extracted by (\S+))?$", line)
+        if head:
+            cells[head.group(1)] = f"extracted by {head.group(2)}" if head.group(2) else "schematic"
+    return cells
+
+
+def row_source(row, spec_dir, places, sources):
+    """A row's source word: model, RTL, routed netlist, 'extracted' or 'schematic'."""
+    bench = row["figure"].split(".")[0]
+    if bench in COMMAND_SOURCE:
+        return COMMAND_SOURCE[bench]
+    cells = None
+    for where in places:
+        cells = cells_of_run(Path(spec_dir) / bench / run_folder(where))
+        if cells is not None:
+            break
+    if cells is None:
+        return "not recorded in the run"
+    drawn = sorted(cell for cell in cells if cell in sources and sources[cell].startswith("extracted")
+                   and cells[cell].startswith("extracted"))
+    if drawn:
+        return "extracted (" + ", ".join(drawn) + ")"
+    return "schematic"
+
+
+# ---------------------------------------------------------------- one row of the datasheet
+
+def typical(row, spec_dir, values):
+    """tt without mismatch, per I_REF: values.csv where it holds it, else the bench's own run."""
+    bench, figure = row["figure"].split(".", 1)
+    if row.get("statistic"):
+        return "- (a spread over samples)"
+    irefs = row_irefs(row)
+    found = []
+    for iref in irefs:
+        where = "tt" + (f" iref={iref}" if iref else "")
+        value = dict(values).get(where)
+        if value is None:
+            log = Path(spec_dir) / bench / run_folder(where) / "run.log"
+            if log.is_file():
+                value = log_figures(log).get(figure)
+        found.append(value)
+    if all(value is None for value in found):
+        corners = row.get("corners")
+        return (f"- (row at {', '.join(corners)} only)" if corners and "tt" not in corners
+                else "- (no run without mismatch)")
+    if len(irefs) == 1:
+        return fmt(found[0])
+    return ", ".join(f"{fmt(value)} ({say_iref(iref)})" for iref, value in zip(irefs, found))
+
+
+def say_value(value, unit):
+    return f"{unit} {fmt(value)}" if unit == "code" else f"{fmt(value)} {unit}"
+
+
+def status_text(name, entry, values, pending, config_name):
+    """met / missed with its figure (the table's worst, at full precision from values.csv)."""
+    stretch = " (stretch)" if entry["stretch"] else ""
+    if entry["state"] == "not measured":
+        text = "not measured"
+    elif entry["state"] == "met":
+        text = "met" + stretch
+    else:
+        worst = dict(values).get(entry["worst_where"], entry["worst"])
+        text = f"**missed**{stretch}: {say_value(worst, entry['unit'])} at {say_where(entry['worst_where'])}"
+    if f"{config_name}:spec:{name}" in pending and entry["state"] != "met":
+        text += " (open item)"
+    return text
+
+
+def row_line(row, entry, values, spec_dir, sources, pending, config_name, corners):
+    least, greatest = least_greatest(values, corners)
+    places = [where for where, _ in values]
+    cells = [
+        f"{row['name']}: {row.get('about', '')}",
+        entry["limit"] or "-",
+        f"{fmt(least[1])} ({say_where(least[0])})" if least else "-",
+        typical(row, spec_dir, values) if values else "-",
+        f"{fmt(greatest[1])} ({say_where(greatest[0])})" if greatest else "-",
+        entry["unit"],
+        row_source(row, spec_dir, places, sources) if values else "-",
+        status_text(row["name"], entry, values, pending, config_name),
+    ]
+    return "| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |"
+
+
+def config_rows(config, spec_dir, pending, config_name, sources):
+    """(specification rows, project rows) as table lines."""
+    rows = config["spec"]
+    table = read_table(spec_dir, rows)
+    values = read_values(spec_dir, rows)
+    spec_lines, project_lines, unmeasured, open_items = [], [], [], []
+    for row in rows:
+        entry = table[row["name"]]
+        got = values.get(row["name"], [])
+        if (entry["state"] == "not measured") != (not got):
+            raise InputError(f"{spec_dir}: row {row['name']} is {entry['state']!r} with {len(got)} values")
+        line = row_line(row, entry, got, spec_dir, sources, pending, config_name,
+                        [corner["name"] for corner in config["corner"]])
+        if not got:
+            unmeasured.append(row["name"])
+        key = f"{config_name}:spec:{row['name']}"
+        if key in pending and entry["state"] != "met":
+            open_items.append((key, pending[key]))
+        (spec_lines if row["origin"].endswith(".limits.toml") else project_lines).append(line)
+    return spec_lines, project_lines, values, unmeasured, open_items
+
+
+# ---------------------------------------------------------------- figures without a row
+
+def step_figures(spec_dir, corners, irefs):
+    """The step bench's runs without mismatch at every corner: {(corner, iref): figures}."""
+    found = {}
+    for corner in corners:
+        for iref in irefs:
+            log = Path(spec_dir) / "step" / f"{corner}_iref_{iref}" / "run.log"
+            figures = log_figures(log)
+            if "code" not in figures or "code_down" not in figures:
+                raise InputError(f"{log}: no code or code_down printed")
+            found[(corner, iref)] = figures
+    return found
+
+
+def ramp_gain(spec_dir, corners, irefs):
+    """Gain error per corner and I_REF: the run without mismatch, and the samples' spread."""
+    found = {}
+    for corner in corners:
+        for iref in irefs:
+            base = Path(spec_dir) / "ramp" / f"{corner}_iref_{iref}"
+            nominal = log_figures(base / "run.log").get("gain_err_pct")
+            samples = []
+            for log in sorted(base.parent.glob(f"{base.name}_sample_*/run.log")):
+                figures = log_figures(log)
+                if "gain_err_pct" not in figures:
+                    raise InputError(f"{log}: no gain_err_pct printed")
+                samples.append(figures["gain_err_pct"])
+            if nominal is None:
+                raise InputError(f"{base / 'run.log'}: no gain_err_pct printed")
+            found[(corner, iref)] = (nominal, samples)
+    return found
+
+
+def cells_body(path):
+    """A run's cells.spice without its title line (which names the bench), or None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    return path.read_text(errors="replace").split("\n", 1)[-1]
+
+
+def run_bodies(spec_dir):
+    """The cells that the run's benches simulated at each corner (runs without mismatch)."""
+    bodies = {}
+    for path in Path(spec_dir).glob("*/*/cells.spice"):
+        if "_sample_" not in path.parent.name:
+            corner = re.sub(r"_iref_\d+u$", "", path.parent.name)
+            bodies.setdefault(corner, set()).add(cells_body(path))
+    return bodies
+
+
+def wake_figures(wake_dir):
+    """{(corner, iref): (wake_ns, cells, cells.spice body)} from the wake runs under wake_dir."""
+    folder = Path(wake_dir)
+    if not folder.is_dir():
+        raise InputError(f"{folder}: no wake runs (make datasheet-wake)")
+    found = {}
+    for log in sorted(folder.glob("**/spec/wake/*/run.log")):
+        match = re.fullmatch(r"(.+)_iref_(\d+u)", log.parent.name)
+        if not match:
+            raise InputError(f"{log}: unexpected run folder")
+        figures = log_figures(log)
+        if "wake_ns" not in figures:
+            raise InputError(f"{log}: no wake_ns printed")
+        if (match.group(1), match.group(2)) in found:
+            raise InputError(f"{log}: a second wake run at {match.group(1)}, {match.group(2)}")
+        found[(match.group(1), match.group(2))] = (figures["wake_ns"], cells_of_run(log.parent),
+                                                   cells_body(log.parent / "cells.spice"))
+    if not found:
+        raise InputError(f"{folder}: no wake run log (make datasheet-wake)")
+    return found
+
+
+def crossings(path):
+    """doc/crossings.md: (source words, {run: {figure: value}})."""
+    text = read_text(path, "the crossings record")
+    runs = {}
+    in_table = False
+    for line in text.splitlines():
+        if line.startswith("| Run | Figures |"):
+            in_table = True
+            continue
+        if not in_table or line.startswith("|---"):
+            continue
+        if not line.strip():
+            break
+        match = re.fullmatch(r"\| (\S+) \((\w+)\) \| (.*) \|", line.strip())
+        if not match:
+            raise InputError(f"{path}: unparsed line {line!r}")
+        figures = {}
+        for pair in match.group(3).split(", "):
+            key_value = re.fullmatch(r"([a-z_][a-z0-9_]*) = (\S+)", pair)
+            if not key_value:
+                raise InputError(f"{path}: unparsed figure {pair!r}")
+            figures[key_value.group(1)] = float(key_value.group(2))
+        runs[(match.group(1), match.group(2))] = figures
+    if not runs:
+        raise InputError(f"{path}: no table of runs")
+    head = text.split("| Run |")[0]
+    source = "schematic" if "schematic" in head else "extracted" if "extracted" in head else "not stated"
+    return source, runs
+
+
+def png_source(path):
+    """The 'Source' tEXt chunk of a PNG (None if the file or the chunk is missing)."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    data = path.read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        raise InputError(f"{path}: not a PNG")
+    at = 8
+    while at + 8 <= len(data):
+        length = int.from_bytes(data[at:at + 4], "big")
+        kind = data[at + 4:at + 8]
+        body = data[at + 8:at + 8 + length]
+        if kind == b"tEXt" and b"\0" in body:
+            key, value = body.split(b"\0", 1)
+            if key == b"Source":
+                return value.decode("latin-1")
+        if kind == b"zTXt" and b"\0" in body:
+            key, value = body.split(b"\0", 1)
+            if key == b"Source":
+                return zlib.decompress(value[1:]).decode("latin-1")
+        at += 12 + length
+    return None
+
+
+def read_report(spec_dir):
+    """The run's report.json beside spec/ (verdict, figures, checks), or None if there is none."""
+    path = Path(spec_dir).parent / "report.json"
+    if not path.is_file():
+        return None
+    try:
+        report = json.loads(path.read_text())
+        return {"verdict": str(report["verdict"]), "figures": dict(report.get("figures", {})),
+                "checks": {name: str(check.get("status")) for name, check in report.get("checks", {}).items()}}
+    except (ValueError, KeyError, AttributeError, TypeError) as err:
+        raise InputError(f"{path}: unreadable report ({err})")
+
+
+def block_diagram(readme):
+    text = read_text(readme, "README")
+    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.M | re.S)
+    if not match:
+        raise InputError(f"{readme}: no block diagram (a fenced block under '## Block diagram')")
+    return match.group(1)
+
+
+def top_pins(top):
+    text = read_text(top, "the top cell")
+    match = re.search(r"^\.subckt dietra (.+)$", text, re.M | re.I)
+    if not match:
+        raise InputError(f"{top}: no .subckt dietra line")
+    pins = match.group(1).split()
+    if sorted(pins) != sorted(PINS):
+        raise InputError(f"{top}: pins {pins} differ from the ones this generator describes {list(PINS)}")
+    return pins
+
+
+def read_pending(path):
+    pending = {}
+    if path is None:
+        return pending
+    for line in read_text(path, "the open items").splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+# ---------------------------------------------------------------- the datasheet
+
+def write(args):
+    root = Path(args.root).resolve()
+    config = load_config(root / args.config, root)
+    array_config = load_config(root / args.array_config, root)
+    config_name = Path(args.config).stem
+    array_name = Path(args.array_config).stem
+    pending = read_pending(root / args.pending if args.pending else None)
+    spec_dir = root / args.spec
+    array_dir = root / args.array_spec
+    sources = netlist_sources(spec_dir.parent / "netlists")
+    array_sources = netlist_sources(array_dir.parent / "netlists")
+    spec_lines, project_lines, values, unmeasured, open_items = config_rows(
+        config, spec_dir, pending, config_name, sources)
+    array_spec, array_project, _, array_unmeasured, array_open = config_rows(
+        array_config, array_dir, pending, array_name, array_sources)
+    unmeasured += array_unmeasured
+    open_items += array_open
+    corners = [corner["name"] for corner in config["corner"]]
+    irefs = sorted({i for row in config["spec"] for i in row_irefs(row) if i}, key=lambda i: float(i[:-1]))
+    step = step_figures(spec_dir, corners, irefs) if "step_code" in values else {}
+    gain = ramp_gain(spec_dir, corners, irefs) if "gain_error" in values else {}
+    wake = wake_figures(root / args.wake)
+    bodies = run_bodies(spec_dir)
+    same = [key for key, value in wake.items() if value[2] is not None and value[2] in bodies.get(key[0], ())]
+    if len(same) == len(wake):
+        same_text = ("every wake run simulated the same cells as the whole run's benches at its corner "
+                     "(its cells.spice equal to theirs, title line aside)")
+    elif not same:
+        same_text = ("no wake run's cells equal those of the whole run's benches: these figures "
+                     "are from other netlists than the rest of this datasheet")
+    else:
+        same_text = ("the cells of the runs at " + ", ".join(f"{c}, {say_iref(i)}" for c, i in same)
+                     + " equal those of the whole run's benches; the others differ")
+    cross_source, cross = crossings(root / args.crossings)
+    diagram = block_diagram(root / args.readme)
+    report_main, report_array = read_report(spec_dir), read_report(array_dir)
+    pins = top_pins(root / args.top)
+    run = f"commit {args.commit}, {args.date}"
+    out = []
+    add = out.append
+
+    add(f"<!-- GENERATED by scripts/datasheet.py (make datasheet) from the whole sign-off run of {run}; "
+        "do not edit by hand. -->")
+    add("# DIETRA: 4-bit current-mode flash ADC, SKY130, 1.8 V")
+    add("")
+    add(f"Datasheet generated by scripts/datasheet.py from the whole sign-off run of {run}: "
+        f"`signoff run {args.config}` (its spec/table.md, spec/values.csv, run logs and "
+        f"netlists) and `signoff run {args.array_config}` (the same). Every figure "
+        "below is a simulation of that run unless its section names another (the wake runs, the "
+        "crossings record). Status words (met, missed) are the sign-off tool's; only its last "
+        "line, SIGNOFF PASS, is a sign-off.")
+    add("")
+    for name, report in ((args.config, report_main), (args.array_config, report_array)):
+        add(f"- `signoff run {name}`: " + (f"SIGNOFF {report['verdict']}" if report else
+                                           "no report.json beside its spec/, verdict not known") + ".")
+    add("")
+    add("## Description")
+    add("")
+    add("DIETRA digitizes a silicon photomultiplier's anode current directly, with no "
+        "transimpedance amplifier, for the return-intensity and ambient channel of a LIDAR "
+        "receiver. The current enters a diode-connected input, is mirrored at 8 times its current "
+        "into a PMOS turnaround diode (MPD) and copied 15 times at 1/8 of MPD; comparator k sets its copy "
+        "against 2k+1 half-LSB "
+        "NMOS sink units, so its threshold sits at (k + 0.5) I_REF. Two CMOS inverters per "
+        "comparator give a 15-bit thermometer code, which a register retimes at 5 MS/s, a "
+        "three-input-AND stage bubble-corrects and a ROM encodes to 4 bits. One LSB is the "
+        "pin-set reference current I_REF, 5 to 20 uA, so full scale is 80 to 320 uA. There is "
+        "no trim: every figure is untrimmed.")
+    add("")
+    add("- Every sink group sits under a cascode and a keeper, and every copy under a PMOS "
+        "cascode matched on the turnaround diode.")
+    add("- A 0.1 LSB pedestal, cancelled in every group, keeps the input path awake in the dark.")
+    add("- The comparator array is drawn in Magic as a common-centroid unit array (DRC, LVS and "
+        "extraction in its own configuration).")
+    add("")
+    add("## Pins")
+    add("")
+    add("| Pin | Direction | Kind | Function |")
+    add("|---|---|---|---|")
+    for pin in pins:
+        direction, kind, what = PINS[pin]
+        add(f"| {pin} | {direction} | {kind} | {what} |")
+    add("")
+    add(f"Pins in the order of the top cell's .subckt line ({args.top}).")
+    add("")
+    add("## Operating conditions")
+    add("")
+    vdds = [corner["vdd"] for corner in config["corner"]]
+    temps = [corner["temp"] for corner in config["corner"]]
+    tt = next((corner for corner in config["corner"] if corner["name"] == "tt"), None)
+    add("| Quantity | Min | Typ | Max | Unit |")
+    add("|---|---|---|---|---|")
+    add(f"| Supply VDD | {fmt(min(vdds))} | {fmt(tt['vdd']) if tt else '-'} | {fmt(max(vdds))} | V |")
+    add(f"| Temperature | {fmt(min(temps))} | {fmt(tt['temp']) if tt else '-'} | {fmt(max(temps))} | C |")
+    add(f"| I_REF (1 LSB) | {irefs[0][:-1]} | - | {irefs[-1][:-1]} | uA |")
+    add(f"| Input current (full scale 16 I_REF) | 0 | - | {16 * float(irefs[-1][:-1]):g} | uA |")
+    add("| Retiming clock | - | 5 | - | MHz |")
+    add("")
+    add("Source in every bench: the SiPM model of benches/sipm.spice (100 cells, each 50 fF "
+        "behind 236 kOhm, 2 pF grid at the anode); I_REF through a 1 GOhm / 2 pF pin model "
+        "(benches/pins.spice). Corners of the run:")
+    add("")
+    add("| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |")
+    add("|---|---|---|---|---|")
+    for corner in config["corner"]:
+        add(f"| {corner['name']} | {corner['process']} | {fmt(corner['vdd'])} | {fmt(corner['temp'])} | "
+            f"{corner.get('res', 'typical')}, {corner.get('cap', 'typical')} |")
+    add("")
+    add("## Block diagram")
+    add("")
+    add("From README.md:")
+    add("")
+    add("```")
+    add(diagram)
+    add("```")
+    add("")
+    add("## What was simulated")
+    add("")
+    add("Each row's source is read from the netlists that the run simulated, not from the "
+        "sign-off table's status words: signoff's table.md says \"on the schematic\" and "
+        "values.csv's netlist column \"schematic\" for every row of a configuration of kind "
+        "models, but there dietra_array has a layout key, and the netlist simulated in its "
+        "place is Magic's extraction. First lines of the run's netlists:")
+    add("")
+    add("| Configuration | Cell | Netlist simulated |")
+    add("|---|---|---|")
+    for name, cell_sources in ((config_name, sources), (array_name, array_sources)):
+        kit = {}
+        for cell, source in cell_sources.items():
+            if cell.startswith("sky130_"):
+                kit.setdefault(source, []).append(cell)
+            else:
+                add(f"| {name} | {cell} | {source} |")
+        for source, cells in kit.items():
+            add(f"| {name} | {len(cells)} kit cell{'s' if len(cells) > 1 else ''} "
+                f"({', '.join(c.replace('sky130_fd_sc_hd__', '') for c in cells)}) | {source} |")
+    add("")
+    add("A row's source names the extracted cells among those that its own run simulated (the "
+        "cells.spice of its run folder); every other cell of that run was simulated from its "
+        "schematic netlist.")
+    add("")
+    add("## Electrical characteristics: the specification's rows")
+    add("")
+    header = ("| Row | Limit | Least (where) | Typical: tt, no mismatch | Greatest (where) | Unit | "
+              "Source | Status |")
+    add(f"Configuration {args.config} (its locked rows), run {run}. Least and greatest over "
+        "every corner and mismatch sample of values.csv; typical from values.csv's tt entry "
+        "without mismatch, or, for a row judged on mismatch samples only, from the same bench's "
+        "run at tt without mismatch (its run.log). A row not measured had no run.")
+    add("")
+    add(header)
+    add("|---|---|---|---|---|---|---|---|")
+    out.extend(spec_lines)
+    add("")
+    add(f"Configuration {args.array_config} (the drawn array, kind analog), same run:")
+    add("")
+    add(header)
+    add("|---|---|---|---|---|---|---|---|")
+    out.extend(array_spec)
+    add("")
+    if project_lines or array_project:
+        add("## The project's own rows")
+        add("")
+        add(f"Rows that {args.config} adds beside the specification's (same run, same columns).")
+        add("")
+        add(header)
+        add("|---|---|---|---|---|---|---|---|")
+        out.extend(project_lines + array_project)
+        add("")
+    add("## Figures without a row")
+    add("")
+    add("### Wake time, dark to 1 LSB")
+    add("")
+    add(f"benches/wake.spice (dietra_core, the SiPM model dark for 2 us, then 1 LSB): time from "
+        f"the step to T0 through VDD/2. Runs: `signoff sim {args.config} wake --corner C --at "
+        f"iref=I --samples 0` (make datasheet-wake), not part of the whole run. Netlists: "
+        f"{same_text}.")
+    add("")
+    add("| Corner | " + " | ".join(f"I_REF {say_iref(i)}" for i in irefs) + " | Source |")
+    add("|---|" + "---|" * len(irefs) + "---|")
+    wake_corners = [c for c in corners if any((c, i) in wake for i in irefs)]
+    wake_corners += sorted({c for c, _ in wake} - set(wake_corners))
+    for corner in wake_corners:
+        cells = [f"{fmt(wake[(corner, i)][0])} ns" if (corner, i) in wake else "not run" for i in irefs]
+        runs = [wake[(corner, i)][1] for i in irefs if (corner, i) in wake]
+        drawn = sorted({cell for run_cells in runs for cell, source in (run_cells or {}).items()
+                        if source.startswith("extracted") and cell in sources})
+        if drawn:
+            source = "extracted (" + ", ".join(drawn) + ")"
+        else:
+            source = "schematic" if all(runs) else "not recorded in the run"
+        add(f"| {corner} | " + " | ".join(cells) + f" | {source} |")
+    missing = [f"{c}, {say_iref(i)}" for c in corners for i in irefs if (c, i) not in wake]
+    if missing:
+        add("")
+        add("Not run: " + "; ".join(missing) + ".")
+    add("")
+    if step:
+        add("### Step response: 4 -> 8 LSB and back (step bench, no mismatch)")
+        add("")
+        add("The step starts 150 ns (5 uA) or 80 ns (20 uA) before a retiming edge; code is the "
+            "code latched there (row step_code). code_down: the falling step 8 -> 4 LSB with the "
+            "same lead before the next edge (no row binds it; 4 is right). lead_ns: edge minus the "
+            "last rise of T4..T7. t_cross_ns: the input passes T_7 after the step. dv_nb_mv: NB's "
+            "kick from the flipping groups. t_pb_ns: PB's lag behind the pin current (63 %). "
+            f"Source: {row_source({'figure': 'step.code'}, spec_dir, [f'{corners[0]} iref={irefs[0]}'], sources)}.")
+        add("")
+        add("| Corner | I_REF | code | code_down | lead_ns | t_cross_ns | t_pb_ns | dv_nb_mv |")
+        add("|---|---|---|---|---|---|---|---|")
+        for (corner, iref), figures in step.items():
+            cells = [fmt(figures.get(key)) if key in figures else "not printed"
+                     for key in ("code", "code_down", "lead_ns", "t_cross_ns", "t_pb_ns", "dv_nb_mv")]
+            add(f"| {corner} | {say_iref(iref)} | " + " | ".join(cells) + " |")
+        downs = [int(f["code_down"]) for f in step.values()]
+        counts = ", ".join(f"{code} in {downs.count(code)} of {len(downs)} runs" for code in sorted(set(downs)))
+        add("")
+        add(f"The falling step (4 is right) reads {counts}.")
+        add("")
+    if gain:
+        add("### Gain error (slow ramp, endpoint LSB against I_REF)")
+        add("")
+        add("Without mismatch: the ramp's run at each corner (row gain_error). Over samples: the "
+            "ramp's fixed-seed mismatch samples at each corner (the runs of rows dnl and inl), "
+            "mean and sample standard deviation (n - 1) computed here from their gain_err_pct; the "
+            "row gain_sigma holds only the corners that its own runs cover.")
+        add("")
+        add("| Corner | I_REF | No mismatch (%) | Samples | Mean (%) | Sigma (%) |")
+        add("|---|---|---|---|---|---|")
+        for (corner, iref), (nominal, samples) in gain.items():
+            mean = fmt(statistics.fmean(samples)) if samples else "-"
+            sigma = fmt(statistics.stdev(samples)) if len(samples) > 1 else "-"
+            add(f"| {corner} | {say_iref(iref)} | {fmt(nominal)} | {len(samples)} | {mean} | {sigma} |")
+        add("")
+    add("### Crossings (corners the ranges allow and no locked corner takes)")
+    add("")
+    add(f"From {args.crossings} (`make crossings`, crossings/dietra_crossings.toml; "
+        f"source as that record states: {cross_source}; not part of this run).")
+    add("")
+    add("| Crossing | I_REF | v_anode (V) | first_lsb (LSB) | step code | code_down | lead_ns |")
+    add("|---|---|---|---|---|---|---|")
+    names = sorted({re.sub(r"_iref_\d+u$", "", run_name) for run_name, _ in cross})
+    for name in names:
+        for iref in irefs:
+            key = f"{name}_iref_{iref}"
+            anode = cross.get((key, "anode"), {})
+            first = cross.get((key, "first"), {})
+            stepc = cross.get((key, "step"), {})
+            if not (anode or first or stepc):
+                continue
+            add(f"| {name} | {say_iref(iref)} | {fmt(anode.get('v_anode')) if anode else '-'} | "
+                f"{fmt(first.get('first_lsb')) if first else '-'} | {fmt(stepc.get('code')) if stepc else '-'} | "
+                f"{fmt(stepc.get('code_down')) if stepc else '-'} | {fmt(stepc.get('lead_ns')) if stepc else '-'} |")
+    add("")
+    add("## Plots")
+    add("")
+    plots = [("datasheet_transfer.png", "Transfer curve: code against input at tt, no mismatch"),
+             ("datasheet_dnl_inl.png", "DNL and INL by code at the worst run"),
+             ("datasheet_step.png", "The 4 -> 8 LSB step at tt, 20 uA")]
+    for name, title in plots:
+        source = png_source(root / args.plots / name)
+        folder = _rel(root / args.plots, root / Path(args.out).parent)
+        link = name if folder == "." else f"{folder}/{name}"
+        if source is None:
+            add(f"- {title}: not drawn (make datasheet-plots).")
+        else:
+            add(f"- {title}. {source}")
+            add("")
+            add(f"  ![{title}]({link})")
+        add("")
+    add("## Layout")
+    add("")
+    add("The comparator array as drawn (layout/dietra_array.tcl, Magic; picture by `make "
+        "layout-png`, KLayout, from the GDS that `make layout` built, not from this run's "
+        "files): copies and MPD fingers in two PMOS rows, cascodes and keepers, the unit array "
+        "with its dummy ring under the bias-line MIM capacitors.")
+    add("")
+    if report_array:
+        figures = report_array["figures"]
+        area = figures.get("dietra_array.area_um2")
+        wiring = figures.get("dietra_array.wiring_fF")
+        checks = report_array["checks"]
+        add(f"From the array configuration's report of the run: area {fmt(area) + ' um2' if area else 'not reported'}"
+            f", extracted wiring {fmt(wiring) + ' fF' if wiring else 'not reported'}; DRC "
+            f"{checks.get('drc', 'not run')}, LVS {checks.get('lvs', 'not run')}, extraction "
+            f"{checks.get('pex', 'not run')}.")
+        add("")
+    layout_png = root / args.plots / "dietra_array_layout.png"
+    if layout_png.is_file():
+        add(f"![dietra_array layout]({_rel(layout_png, root / Path(args.out).parent)})")
+    else:
+        add("The picture is not drawn (make layout-png).")
+    add("")
+    add("## Not measured in this run, and open items")
+    add("")
+    add(("Rows with no figure in this run (their benches had no run in it): " + ", ".join(unmeasured) + ".")
+        if unmeasured else "Every row has a figure in this run.")
+    add("")
+    if open_items:
+        add(f"Rows marked \"open item\" stand in {args.pending} (as it is when the datasheet is "
+            "generated, not as it was at the run):")
+        add("")
+        for key, reason in open_items:
+            add(f"- {key}: {reason}")
+        add("")
+    return "\n".join(out) + "\n"
+
+
+def _rel(path, base):
+    try:
+        return str(Path(path).resolve().relative_to(Path(base).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--spec", default="build/signoff/dietra/spec")
+    parser.add_argument("--array-spec", default="build/signoff/dietra_array/spec")
+    parser.add_argument("--config", default="signoff/dietra.toml")
+    parser.add_argument("--array-config", default="signoff/dietra_array.toml")
+    parser.add_argument("--wake", default="build/datasheet/wake")
+    parser.add_argument("--crossings", default="doc/crossings.md")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--top", default="cells/dietra.spice")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--plots", default="doc")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--date", required=True)
+    parser.add_argument("--out", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    try:
+        text = write(args)
+    except InputError as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 1
+    out = Path(args.root) / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"datasheet: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* dietra_array, extracted by Magic

@@ -1,0 +1,4 @@
+* The cells of bench ramp
+* dietra_array, extracted by Magic
+.subckt dietra_array A
+.ends

@@ -1,0 +1,2 @@
+* The cells of bench first
+* dietra_array, extracted by Magic
