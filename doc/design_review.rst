@@ -67,7 +67,7 @@ row; *low* a figure or a check of the process.
      - Staircase at mid-code with a 5 us first level; 0.1 LSB pedestal cancelled in every
        group; wake time in the datasheet
      - function (staircase), wake bench
-     - function_tt and function read every first level right at every corner (RUN); wake from dark to 1 LSB was not rerun on revision 2 (its run in this session was started behind CI and did not finish); the first cut read 416 / 136 ns at tt
+     - function_tt and function read every first level right at every corner (RUN); wake from dark to 1 LSB on revision 2 with the extracted array (`signoff sim signoff/dietra.toml wake`, 5 / 20 uA): 416 / 136 ns at tt, 346 / 106 ns at ss_cold, 516 / 166 ns at ff_hot (doc/datasheet.md)
    * - R7
      - MNM loses headroom at ss, 1.62 V, 125 C, where no locked corner looks
      - medium
@@ -158,11 +158,11 @@ row; *low* a figure or a check of the process.
        saturates at the trip (note 17); MNR's drain held by MCR at the units' level
      - keeper bench (make keeper: each keeper's current at its trip, three corners, both
        I_REF, schematic)
-     - Keeper bench (measurement tested by tests/cases/keeper_*), tt, 5 uA, revision 2 before the
-       array was drawn: 0.10 % of the group for k >= 2, 0.17 % for k = 0 (keeper_pct_max);
-       a scratch DC run at ss_cold, 20 uA before INV1's trip was raised read 1.4 % at k = 14
-       (note 17). make keeper at the three corners did not finish in this session: not
-       answered at ss_cold and ff_hot
+     - Keeper bench (measurement tested by tests/cases/keeper_*), schematic, every corner and
+       I_REF, keeper_pct_max: 0.17 / 0.33 % (tt, 5 / 20 uA), 0.31 / 2.69 % (ss_cold), 0.18 /
+       0.23 % (ff_hot); over the 0.1 % budget everywhere, by 16 x at ss_cold, 20 uA, where MKD
+       is in strong inversion at -40 C (note 23; a higher INV1 trip made it worse). Not met:
+       the keeper's share is the gain error at ss_cold, 20 uA (gain_error, pending)
    * - R19
      - The gain sum left out T_14's own error
      - medium

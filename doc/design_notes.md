@@ -196,3 +196,33 @@ committed) where a note says so.
     nominal), with that sample's random gain error lifting T_7 (its ramp reads T_14 high) so
     the overdrive shrinks. The levers tried for note 18 either starve VC at ss_cold or cost
     the staircase at ff_hot (note 16); step_mismatch stays open with step_code.
+22. **gain_sigma, attempt 3: MNI and MNM at L = 1 um.** Scratch copy of the project with the
+    input block's bottom devices (MNI and the eight MNM) at W = 100 um, L = 1 um (twice the
+    area, half the W/L, so a lower gm/I), array extracted as drawn: `signoff sim
+    signoff/dietra.toml ramp --corner tt --at iref=5u --samples 8` gave a sample sigma (n - 1)
+    of the gain error of 1.07 % (revision 2: 1.40 %, same seeds; mean -0.68 against -0.40 %),
+    and the step at ff_hot, 5 uA lead -21.4 ns (revision 2: -9.6 ns; t_pb 43.5 ns, x7_rise
+    90 ns): MNI's doubled gate area slows the anode pole and PB. Taken back. With the budget's
+    three terms at about 0.75 % (MNI:MNM), 0.7 % (copy:MPD) and 0.75 % (MNR:unit) each of them
+    must fall to about 0.55 % for a sum under 1.0 %, which is roughly twice the area of every
+    mirror pair: twice the gate on ANODE, on PB and in the unit array. Attempts at gain_sigma:
+    the units at 4 x area (revision 2, R19: about 2 % to 1.40 % at tt, 5 uA), the matched input
+    mirror (note 16: 0.57 % for MNI:MNM alone, step lost at ff_hot), and this one. The row
+    stays open with 1.40 % (tt, 5 uA) as its figure on the drawn array.
+23. **The keeper at ss_cold, 20 uA carries 1.6 to 2.7 % of its group at the trip (R18).**
+    `make keeper`'s runs (schematic, `signoff sim signoff/dietra.toml keeper --corner C --at
+    iref=I --samples 0`), keeper_pct_max: tt 5 uA 0.17 % (0.10 % for k >= 2), ff_hot 5 uA
+    0.18 % (0.11 .. 0.13 % for k >= 1), ss_cold 5 uA 0.31 % (0.17 .. 0.20 %), tt 20 uA 0.33 %
+    (0.17 .. 0.20 %), ff_hot 20 uA 0.23 % (0.13 .. 0.15 %), ss_cold 20 uA 2.69 % (1.60 ..
+    1.78 % for k >= 1): the budget of 0.1 % holds nowhere exactly and is
+    missed by 16 x at ss_cold, 20 uA, where it is the gain error of that corner (-1.65 %).
+    A scratch copy of the deck with node saves (ss_cold, 20 uA, at T[7]'s rise): XR 0.731 V,
+    X[7] 0.681 V, YR 0.526 V, VK 1.389 V: MKD (0.5 / 1 um at I_REF/20 = 1 uA) is in strong
+    inversion at -40 C (Vgs 0.86 V), so the 0.2 V between XR and YR, which keeps the keeper
+    7 nUt off at 125 C, leaves it in moderate inversion at -40 C; the gap also shrinks at cold
+    (XR's overdrive falls with the higher mobility). Attempt at the trip level: INV1's N1 at
+    L = 0.35 um (VM higher, so that the sink cascode saturates and X[7] sits at XR): keeper_pct
+    rose to 1.9 % (k = 7) and 3.0 % (k = 0). Not fixed: a keep level that stays 7 nUt off at
+    -40 C needs MKD in weak inversion there (a wider replica and wider keepers, more charge on
+    X[k], which the step at ff_hot cannot spend, note 18). R18 stays open in the review table;
+    the gain error at ss_cold, 20 uA is in gain_error's pending row.
