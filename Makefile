@@ -19,6 +19,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/datasheet.mk
 include flow/flow.mk
+include mk/linearity.mk
 
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
@@ -56,6 +57,7 @@ unit-tests: netlists
 	python3 tests/test_datasheet.py
 	python3 flow/test_report.py
 	python3 tests/encoder/test_benches.py
+	python3 tests/test_model.py
 
 signoff: netlists
 	signoff run signoff/dietra.toml
