@@ -45,6 +45,7 @@ DRC and netgen LVS, and every row runs on its extracted netlist.
 | dietra_core | cells/dietra_core.spice | ANODE IREF T0..T14 VDD VSS |
 | dietra_encoder | rtl/dietra_encoder.sv -> build/logic/dietra_encoder.spice (Yosys, kit cells) | clk rst_n t0..t14 code0..code3 VDD VSS |
 | dietra | cells/dietra.spice | ANODE IREF CLK RST_N CODE0..CODE3 VDD VSS |
+| dietra_model | model/dietra_model.sv (real-number model; the encoder RTL inside) | real i_anode, i_ref; clk, rst_n; code[3:0] |
 
 The drawn array (332 x 333 um, 0.111 mm2; KLayout picture by `make layout-png`): two PMOS
 rows of copies and MPD fingers (top), their cascodes and the sink groups' cascodes and
@@ -115,9 +116,16 @@ their fixes: doc/design_notes.md.
     make crossings   # the anode, first and step benches at the crossing corners (R15),
                      # outside CI; writes doc/crossings.md
     make keeper      # each keeper's current at its trip, three corners (R18), outside CI
+    make linearity   # the full-linearity record from the model over 200 mismatch draws a
+                     # corner and I_REF (doc/linearity.md, doc/linearity.png), outside CI
+    make flow        # the encoder through the stock OpenROAD flow (flow/run.sh), its slacks
+    make datasheet   # doc/datasheet.md from a whole run's spec/ (SPEC=..., ARRAY_SPEC=...);
+                     # make datasheet-wake and make datasheet-plots redo its wake runs and PNGs
 
 `make test` needs **signoff**, the project's sign-off tool (`signoff help`), besides
-ngspice, xschem, Magic, Yosys and python3, and the SKY130 kit under $PDK_ROOT. `signoff run
+ngspice, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog (iverilog, vvp), OpenROAD
+with the OpenROAD flow scripts under $FLOW_HOME, python3 (3.11 or later), and the SKY130 kit
+under $PDK_ROOT. `signoff run
 signoff/dietra.toml` runs every bench at every corner and holds each figure to the
 specification (signoff/dietra.limits.toml, a locked copy); `signoff run
 signoff/dietra_array.toml` checks the drawn array (DRC, LVS, extraction, its first
@@ -126,9 +134,13 @@ is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 failed stands in signoff/pending, which `make test` prints.
 
 While designing, one bench at one corner: `signoff sim signoff/dietra.toml BENCH --corner tt
---at iref=5u` (benches: function, ramp, step, anode, power, wake, keeper; add `--schematic`
-for the array's schematic instead of its extracted layout). The measurement code of the
-benches (benches/*_measure.inc) has its own tests: `python3 tests/run_tests.py`.
+--at iref=5u` (benches: function, ramp, step, anode, power, wake, keeper, model,
+model_blocks, encoder_bench, encoder_reset, flow; add `--schematic` for the array's
+schematic instead of its extracted layout). The measurement code has its own tests, all run
+by `make unit-tests`: `python3 tests/run_tests.py` (the benches' .control measurements),
+tests/test_model.py (the model bench's fit and thresholds), tests/encoder/test_benches.py
+(the encoder bench and reset test against planted slips), flow/test_report.py (the flow's
+report reader) and tests/test_datasheet.py (the datasheet generator).
 
 ## Layout of the repository
 
@@ -137,9 +149,15 @@ benches (benches/*_measure.inc) has its own tests: `python3 tests/run_tests.py`.
 - layout/: the array's Magic script (sizes in one table at its top) and its picture script;
   mk/layout.mk.
 - rtl/, scripts/synth_encoder.tcl, scripts/encoder_spice.py, mk/encoder.mk: the encoder.
+- model/: the real-number model; benches/model_bench.py fits its parameters from block runs
+  and compares it with the transistor ramp; scripts/linearity.py and mk/linearity.mk: the
+  full-linearity record.
+- flow/: the encoder through the stock OpenROAD flow (config.mk, SDC, run.sh, report.py).
+- scripts/datasheet.py, scripts/datasheet_plots.py, mk/datasheet.mk: the datasheet generator.
 - benches/: plain ngspice decks, the SiPM macro-pixel model (sipm.spice) and the pin models
   (pins.spice); benches/encoder_tt.spice is a standalone check of the encoder netlist.
 - signoff/: the two configurations, the locked limits and the open items.
 - crossings/: the crossing corners' configuration (not run by CI); mk/crossings.mk.
-- doc/: design notes, the design review table (design_review.rst), the crossings record.
+- doc/: the datasheet (generated), design notes, the design review table (design_review.rst),
+  the crossings record, the linearity record (generated).
 - tests/: measurement tests (tests/cases/) and planted faults (tests/faults/).
