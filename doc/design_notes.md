@@ -226,3 +226,34 @@ committed) where a note says so.
     -40 C needs MKD in weak inversion there (a wider replica and wider keepers, more charge on
     X[k], which the step at ff_hot cannot spend, note 18). R18 stays open in the review table;
     the gain error at ss_cold, 20 uA is in gain_error's pending row.
+
+## Model, encoder bench, reset test and flow
+
+Runs: `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I --samples 0` (model on the
+extracted array; encoder_bench, encoder_reset and flow at tt alone, no corner bears on them).
+
+24. **The model's fit must not see groups 2 to 14.** A fit of each comparator's offset from
+    its own trip point would copy the array into the model, and a group short of a unit (F2)
+    would agree with it. The model bench takes beta from groups 0 and 1 alone (S_1 - S_0),
+    alpha(I) from the copies' change of current from zero input (every group's sink cancels
+    in it), and dI_k from what the 2k+1 structure leaves out (the pedestal's residual and copy
+    k's own ratio). err_lsb on the extracted array: 0.032 / 0.012 LSB (tt, 5 / 20 uA), 0.022 /
+    0.006 (ss_cold), 0.022 / 0.007 (ff_hot); with F2 (group 7 with 14 units) 0.47 .. 0.50 LSB at
+    every corner and I_REF. The 0.02 .. 0.03 LSB left at 5 uA has the sign of the ramp's lag
+    behind the PB pole, which the static model leaves out (not run apart).
+25. **The reset test on the kit's gate models needs their functional view.** With the kit's
+    sky130_fd_sc_hd Verilog models as they are, Icarus leaves the flops' delayed copy of
+    RESET_B (from the timing-check blocks) unknown, and all 15 register bits read x after
+    reset; with -DFUNCTIONAL the gate netlist reads 0 unknown outputs and 0 unknown register
+    bits, as the RTL does. The RTL's ROM reads an unknown one-hot as code 0, so CODE alone
+    would not show a register left unknown: the project row logic_reset_register counts the
+    register's unknown bits too.
+26. **The flow adds hold buffers on the comparator inputs.** The SDC gives T[14:0] and RST_N a
+    minimum input delay of 0 against the clock tree's latency, so the flow repairs hold on
+    them: 52 of the routed encoder's 99 cells are delay buffers. They delay a comparator's
+    edge into the register by a few hundred ps, which the 200 ns period does not feel; a
+    false path on them would need a reason the analog side cannot give (a comparator may
+    switch at any time). Left as it is. The kit has no 125 C Liberty for sky130_fd_sc_hd
+    here: the flow's slow corner is ss, 1.60 V, 100 C (setup slack 156.9 ns), so the
+    encoder's timing at 125 C is not run (the worst setup path leaves 156.9 ns of the 200 ns
+    period at 100 C; no figure at 125 C is claimed).
