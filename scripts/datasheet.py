@@ -48,8 +48,10 @@ STATUS = re.compile(r"^(met|missed|not measured)(?: on the (schematic|layout))?(
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<conds>(?: [a-z_]+=[^ ,]+)*)"
                    r"(?: sample (?P<sample>\d+))?(?:, (?P<stat>.+))?$")
 # Figures of command benches stand on no transistor netlist.
-COMMAND_SOURCE = {"model": "model (against the transistors)", "encoder_bench": "model and RTL",
-                  "encoder_reset": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
+COMMAND_SOURCE = {"model": "model against the transistor ramp (extracted dietra_array)",
+                  "encoder_bench": "model and RTL (Icarus)",
+                  "encoder_reset": "RTL and synthesised kit gates (Icarus)",
+                  "flow": "routed netlist (OpenROAD; Liberty ss 1.60 V 100 C, ff 1.95 V -40 C)"}
 # The top cell's pins, in the order of cells/dietra.spice.
 PINS = {
     "ANODE": ("in", "analog, current", "SiPM anode current into the input diode, 0 .. 16 I_REF "
