@@ -26,26 +26,26 @@ SWAPPED = {"setup_slack_slow_ns": -0.125, "hold_slack_slow_ns": 0.4,
 # name: (corners, metrics, route log, DRC report, expected figures or None for 'must fail')
 CASES_TABLE = {
     # worst group first and last in each corner; setup worst at fast, hold worst at slow
-    "known": ("corners_known.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt",
+    "known": ("corners_known.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt",
               dict(KNOWN, route_violations=0)),
     # the same corners swapped: setup worst at slow, hold worst at fast
-    "swapped": ("corners_swapped.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt",
+    "swapped": ("corners_swapped.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt",
                 dict(SWAPPED, route_violations=0)),
     # the router ends with 2 left (its last count, not its first or largest)
-    "route_left": ("corners_known.rpt", "metrics_known.json", "route_left.log", "drc_empty.rpt",
+    "route_left": ("corners_known.rpt", "metrics_known.json", "route_left.txt", "drc_empty.rpt",
                    dict(KNOWN, route_violations=2)),
     # the router's log says 0, its DRC report lists 2: the larger
-    "drc_listed": ("corners_known.rpt", "metrics_known.json", "route_clean.log", "drc_two.rpt",
+    "drc_listed": ("corners_known.rpt", "metrics_known.json", "route_clean.txt", "drc_two.rpt",
                    dict(KNOWN, route_violations=2)),
     # must fail
-    "section_missing": ("corners_missing.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt", None),
-    "garbled_slack": ("corners_garbled.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt", None),
-    "no_paths": ("corners_nopaths.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt", None),
-    "metrics_best_corner": ("corners_known.rpt", "metrics_best.json", "route_clean.log", "drc_empty.rpt", None),
-    "metrics_no_hold": ("corners_known.rpt", "metrics_nohold.json", "route_clean.log", "drc_empty.rpt", None),
-    "route_unfinished": ("corners_known.rpt", "metrics_known.json", "route_unfinished.log", "drc_empty.rpt", None),
-    "drc_report_absent": ("corners_known.rpt", "metrics_known.json", "route_clean.log", "drc_absent.rpt", None),
-    "corner_report_absent": ("corners_absent.rpt", "metrics_known.json", "route_clean.log", "drc_empty.rpt", None),
+    "section_missing": ("corners_missing.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt", None),
+    "garbled_slack": ("corners_garbled.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt", None),
+    "no_paths": ("corners_nopaths.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt", None),
+    "metrics_best_corner": ("corners_known.rpt", "metrics_best.json", "route_clean.txt", "drc_empty.rpt", None),
+    "metrics_no_hold": ("corners_known.rpt", "metrics_nohold.json", "route_clean.txt", "drc_empty.rpt", None),
+    "route_unfinished": ("corners_known.rpt", "metrics_known.json", "route_unfinished.txt", "drc_empty.rpt", None),
+    "drc_report_absent": ("corners_known.rpt", "metrics_known.json", "route_clean.txt", "drc_absent.rpt", None),
+    "corner_report_absent": ("corners_absent.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt", None),
 }
 ABSENT_OK = {"drc_absent.rpt", "corners_absent.rpt"}   # files that must not exist
 

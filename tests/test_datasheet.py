@@ -65,11 +65,19 @@ SNIPPETS = [
 ]
 
 
+
+def copy_case(folder):
+    """The case tree into folder; its run logs are kept as run.log.in (no build output in
+    git) and get their real name, run.log, in the copy."""
+    shutil.copytree(CASE, folder)
+    for path in list(Path(folder).rglob("*.log.in")):
+        path.rename(path.with_name(path.name[:-len(".in")]))
+
 def generate(change=None):
     """Copies the case, applies change(folder), runs the generator: (exit code, text or None, stderr)."""
     with tempfile.TemporaryDirectory(prefix="datasheet_test_") as scratch:
         folder = Path(scratch) / "case"
-        shutil.copytree(CASE, folder)
+        copy_case(folder)
         if change:
             change(folder)
         done = subprocess.run([sys.executable, str(GENERATOR)] + ARGS, cwd=folder,
@@ -153,7 +161,7 @@ def check_plots_worst_run():
     plots = load("datasheet_plots")
     with tempfile.TemporaryDirectory(prefix="datasheet_test_") as scratch:
         folder = Path(scratch) / "case"
-        shutil.copytree(CASE, folder)
+        copy_case(folder)
         spec = folder / "run/case/spec"
         first = plots.worst_run(spec, "dnl")
         reverse_values(folder)

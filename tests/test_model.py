@@ -10,7 +10,7 @@ Inputs are hand-made tables in tests/cases/model_*:
   model_array_garbled.txt  one number replaced by text; model_array_short.txt: i(vc14) missing.
   model_gain_known.txt     15 gain stages, OUT rising through 0.9 V at IN = 0.85 V (stage 4:
                            0.95 V); model_gain_inverted.txt: stage 2's OUT falls (a swapped edge).
-  model_ramp_known.log     th0..th14 as the ramp deck prints them; model_ramp_missing.log: no th7.
+  model_ramp_known.txt     th0..th14 as the ramp deck prints them; model_ramp_missing.txt: no th7.
   model_params_known.txt   beta 1.04, alpha 1.0 at 0 falling linearly to 0.96 at 16 LSB,
                            dI_14 = 0.1 LSB; model_params_garbled.txt, model_params_short.txt.
 The linearity record's arithmetic (scripts/linearity.py) is tested on hand-made thresholds
@@ -106,13 +106,13 @@ class Gain(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     def test_ramp_log(self):
-        th = mb.parse_figures((CASES / "model_ramp_known.log").read_text(), "th", 15)
+        th = mb.parse_figures((CASES / "model_ramp_known.txt").read_text(), "th", 15)
         self.assertAlmostEqual(th[0], 0.5, places=9)
         self.assertAlmostEqual(th[14], 14.52, places=9)
 
     def test_missing_threshold_fails(self):
         with self.assertRaises(mb.BenchError):
-            mb.parse_figures((CASES / "model_ramp_missing.log").read_text(), "th", 15)
+            mb.parse_figures((CASES / "model_ramp_missing.txt").read_text(), "th", 15)
 
     def test_worst_gap_both_orders(self):
         base = [k + 0.5 for k in range(15)]
