@@ -8,7 +8,8 @@ budget, N = 8, the drawn array). Each finding's failing case, severity, fix (or 
 for none), the test or run that answers it, and what that run showed. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs:
 ``signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`` and the whole
-``signoff run`` of both configurations on 2026-12-24 (`RUN` below), on the extracted array
+``signoff run`` of both configurations on 2026-12-24 (`RUN` below: commit 09d1b0c, and
+commit c48d4eb, whose figures of the same circuit are equal), on the extracted array
 unless a row says schematic; crossings: ``make crossings`` (schematic), doc/crossings.md.
 Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 16).
 
@@ -94,9 +95,11 @@ row; *low* a figure or a check of the process.
      - medium
      - Ramp 16 LSB in 200 us with TMAX 20 ns, interpolated thresholds
      - CI log's wall time
-     - The clean-clone CI run of this state: about 90 minutes for make test on 8 cores
-       (within CI's 120, not within the 30 aimed): a function run on the extracted array takes
-       about 15 minutes of one core, and 14 of them run. Missed
+     - The clean-clone CI run of commit c48d4eb (with the model, the encoder benches, the flow
+       and faults F1, F2, F4): make test took 4941 s, 82 minutes on 8 cores (within CI's 120,
+       not within the 30 aimed). signoff's spec group took 3804 s (a function run on the
+       extracted array takes about 13 to 15 minutes of one core, and 16 of them run; a model
+       run 3.5 to 5 minutes), the faults 1010 s. Missed
    * - R11
      - At ff_hot the keep level fell into the units' triode edge (X[7] 0.21 V); C[k]
        carried the copy's 200 um drain

@@ -56,36 +56,52 @@ capacitors (bottom left), bias rows (bottom right).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/dietra.toml` of 2026-12-24
-(revision 2) with the comparator array **extracted** from its drawn layout (Magic, C only;
-the input, gain stages and encoder are schematic / kit-cell netlists), at the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C), I_REF 5 and
-20 uA; the ramp rows with 8 fixed-seed mismatch samples at every corner, step_mismatch and
-function_mismatch with 8 and 4 samples at tt. The array's own configuration
-(`signoff run signoff/dietra_array.toml`, same day) passes whole: DRC (KLayout and Magic),
-LVS (netgen), extraction, and its first_transition row. Only the last line of a
-`signoff run`, SIGNOFF PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF OPEN,
-with every miss in signoff/pending.
+Every figure below is from the whole `signoff run signoff/dietra.toml` of commit c48d4eb
+(2026-12-24, CI on a clean clone; revision 2) with the comparator array **extracted** from its
+drawn layout (Magic, C only; the input, gain stages and encoder are schematic / kit-cell
+netlists), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
+1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows and gain_sigma with 8 fixed-seed mismatch
+samples at every corner, step_mismatch and function_mismatch with 8 and 4 samples at tt. The
+model row compares the real-number model with the transistor ramp (extracted array); the
+logic rows are Icarus runs of the model and the encoder RTL / kit gates and the stock
+OpenROAD flow. The array's own configuration (`signoff run signoff/dietra_array.toml`, same
+run) passes whole: DRC (KLayout and Magic), LVS (netgen), extraction, and its
+first_transition row. Planted faults F1, F2 and F4 (signoff/dietra.toml) and F3
+(signoff/dietra_array.toml) are all caught. Only the last line of a `signoff run`, SIGNOFF
+PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF OPEN, with every miss in
+signoff/pending. doc/datasheet.md is generated from the same run (`make datasheet`) and
+gives least, typical and greatest for every row.
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | extracted | met |
 | function: the same, every corner | 0 | 2 | ff_hot, 5 uA (the fall into 0.25 LSB) | extracted | missed (pending) |
-| dnl (8 samples) | <= 0.5 LSB | 0.185 LSB | ss_cold, 5 uA | extracted | met |
-| inl (8 samples) | <= 0.5 LSB | 0.169 LSB | ss_cold, 20 uA | extracted | met |
-| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.467 .. 0.551 LSB | ss_cold 20 uA / tt and ss_cold 5 uA | extracted | met |
+| dnl (8 samples) | <= 0.5 LSB | 0.185 LSB | ss_cold, 5 uA, sample 6 | extracted | met |
+| inl (8 samples) | <= 0.5 LSB | 0.169 LSB | ss_cold, 20 uA, sample 2 | extracted | met |
+| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.465 .. 0.551 LSB | ff_hot 20 uA sample 7 / ss_cold 5 uA sample 3 | extracted | met |
 | dnl_stretch | <= 0.3 LSB | 0.185 LSB | ss_cold, 5 uA | extracted | met (stretch) |
 | step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, 5 uA (lead -9.6 ns) | extracted | missed (pending); 8 elsewhere |
 | step_lead (20 uA) | >= 50 ns | 8.3 ns | ff_hot | extracted | missed (stretch) |
 | anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
 | power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
+| model_agreement | <= 0.25 LSB | 0.032 LSB (0.006 .. 0.032) | tt, 5 uA | model against the extracted transistor ramp | met |
+| logic_bench (10741 checks) | 0 failures | 0 | - | model and encoder RTL (Icarus) | met |
+| logic_reset | 0 unknown outputs | 0 | - | RTL and synthesised kit gates (Icarus) | met |
+| setup_slack_slow / hold_slack_slow | >= 0 ns | 156.9 / 1.29 ns | Liberty ss, 1.60 V, 100 C | routed encoder (OpenROAD) | met |
+| setup_slack_fast / hold_slack_fast | >= 0 ns | 158.8 / 0.34 ns | Liberty ff, 1.95 V, -40 C | routed encoder (OpenROAD) | met |
+| route_violations | 0 | 0 | - | routed encoder (OpenROAD) | met |
 | first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.478 .. 0.551 LSB | tt, 20 / 5 uA (signoff runs this sampled row at tt only) | extracted | met |
 | iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted | met |
 | step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.9 ns) | extracted | missed (pending); 8 in the other 15 |
-| function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met (was open after the first cut) |
+| function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met |
 | gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.74 % | ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 / -0.63 (tt), -0.26 (ss_cold, 5 uA, within) | extracted | missed (pending) |
-| gain_sigma (project row, R19), sigma of 8 samples | <= 1.0 % | 1.58 % (ss_cold, 5 uA); 0.69 .. 1.31 % elsewhere | | extracted | missed (pending) |
-| model_agreement, logic_bench, logic_reset, slacks, route_violations | | not built yet | | | pending |
+| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.69 % | ss_cold, 5 uA; 1.40 (tt, 5 uA), 1.27 (ss_cold, 20 uA), 1.11 (ff_hot, 5 uA), 0.93 / 0.74 (tt / ff_hot, 20 uA) | extracted | missed (pending) |
+| logic_reset_register (project row) | 0 unknown bits | 0 | - | RTL and synthesised kit gates (Icarus) | met |
+
+The encoder's timing at 125 C is not run: the kit has no 125 C Liberty for sky130_fd_sc_hd
+here, so the flow's slow corner is ss, 1.60 V, 100 C (doc/design_notes.md, note 26). The
+transistor benches simulate the Yosys netlist of the encoder (build/logic/dietra_encoder.spice);
+`make flow-spice` writes SPICE of the routed netlist, which the benches do not use yet.
 
 Datasheet figures without a row (the same run unless named; extracted array):
 - Step 4 -> 8 LSB, per corner (5 / 20 uA): lead 19.3 / 19.7 ns (tt), 44.8 / 35.7 ns
@@ -96,6 +112,14 @@ Datasheet figures without a row (the same run unless named; extracted array):
   corner and both I_REF (no row binds it; a keeper on the copies would cost about 11.5 mW).
   The staircase's 1 us falling levels read right except the fall into 0.25 LSB at ff_hot,
   5 uA (row function).
+- Wake from dark to 1 LSB (`signoff sim ... wake`, extracted array; 5 / 20 uA): 416 / 136 ns
+  (tt), 346 / 106 ns (ss_cold), 516 / 166 ns (ff_hot).
+- Keepers' current at their trips (R18, keeper bench, schematic array; budget 0.1 %):
+  keeper_pct_max 0.17 / 0.33 % (tt), 0.31 / 2.69 % (ss_cold), 0.18 / 0.23 % (ff_hot): over
+  budget, and the gain error at ss_cold, 20 uA (note 23).
+- Full linearity from the model (`make linearity`, doc/linearity.md; model, 200 draws a corner
+  and I_REF): every draw within DNL, INL and first-transition limits; worst DNL 0.286 LSB,
+  worst INL 0.294 LSB.
 - Crossings (R15, schematic, doc/crossings.md): every anode and first-transition figure
   within its row at ff / 1.62 V / 125 C, ss / 1.62 V / 125 C, ff / 1.98 V / -40 C and tt with
   passives high and low; the step at ff / 1.62 V / 125 C, 5 uA reads 7 (lead -2.1 ns).
