@@ -4,7 +4,7 @@
 #   make netlists leaf netlists (xschem), the array and its layout, the encoder (Yosys -> kit cells)
 #   make test     what CI runs: the measurement tests, then `signoff run` whole on both configurations
 #   make signoff  `signoff run` on signoff/dietra.toml and signoff/dietra_array.toml alone
-#   make layout, layout-png, crossings, keeper, datasheet: see README.md
+#   make layout, layout-png, crossings, keeper, linearity, flow, datasheet: see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
