@@ -24,7 +24,7 @@ include mk/linearity.mk
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
 
-netlists: xschem build/logic/dietra_encoder.spice array-check build/bench/dietra_core_keepers.spice layout
+netlists: xschem build/logic/dietra_encoder.spice build/logic/dietra_encoder_routed.spice array-check build/bench/dietra_core_keepers.spice layout
 
 # Bench-only copy of the core with an ammeter in each keeper's drain (keeper bench, R18).
 build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem
@@ -44,13 +44,10 @@ array-check:
 	@cmp -s build/dietra_array.check.spice cells/dietra_array.spice || \
 	  { echo "cells/dietra_array.spice differs from scripts/gen_array.py's output: run python3 scripts/gen_array.py"; exit 1; }
 
-# The main job: the whole circuit converts a staircase up and down at the typical corner.
+# The main job (R25): the whole circuit converts a staircase up and down at the typical corner,
+# I_REF 5 and 20 uA at once; a line as each run ends and each level's code (scripts/typical.sh).
 typical: netlists
-	@for i in 5u 20u; do \
-	  signoff sim signoff/dietra.toml function --corner tt --at iref=$$i --out build/typical_$$i > build/typical_$$i.log 2>&1; \
-	  echo "== function, tt, I_REF $$i"; \
-	  grep -hE '^(level|code_errors|iref_err_pct)' build/typical_$$i/spec/function/*/run.log || { cat build/typical_$$i.log; exit 1; }; \
-	done
+	@scripts/typical.sh build/typical
 
 unit-tests: netlists
 	python3 tests/run_tests.py
@@ -59,9 +56,18 @@ unit-tests: netlists
 	python3 tests/encoder/test_benches.py
 	python3 tests/test_model.py
 
+# Both configurations at once (R24): the drawn array's runs fill the cores that the main
+# configuration's last runs leave idle. The array's log is printed once both have ended.
 signoff: netlists
-	signoff run signoff/dietra.toml
-	signoff run signoff/dietra_array.toml
+	@mkdir -p build
+	@start=$$(date +%s); \
+	signoff run signoff/dietra_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run signoff/dietra.toml; main=$$?; \
+	echo "== signoff run signoff/dietra.toml took $$(( $$(date +%s) - start )) s"; \
+	wait $$array; arr=$$?; \
+	echo "== signoff run signoff/dietra_array.toml (run beside it; both ended after $$(( $$(date +%s) - start )) s)"; \
+	cat build/signoff_array.log; \
+	[ $$main -eq 0 ] && [ $$arr -eq 0 ]
 
 test: unit-tests signoff
 	@echo "== signoff/pending (open items, printed by CI)"

@@ -30,5 +30,5 @@ for name in failures checks known_limits; do
 done
 grep -qE '^checks = [1-9][0-9]*$' "$log" || fail "no check was made"
 # the bench's failure and known-limit lines (at most 20 failures listed), then the figures
-grep -E '^(fail at|known limit at) ' "$log"
+grep -E '^(fail at|known limit at|release at an edge at) ' "$log"
 grep -E '^(failures|checks|known_limits) = [0-9]+$' "$log"

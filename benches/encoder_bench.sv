@@ -5,9 +5,14 @@
 //
 // The expected code comes from the bench's own reference, never from the encoder: the count
 // of the ideal thresholds (k + 0.5) I_REF, k = 0..14, below the input, registered on CLK's
-// rising edge (one clock of latency) and cleared at once by RST_N low. CODE is compared with it
-// at every falling edge (mid-cycle, 100 ns after the edge at 5 MHz), and 1 ns after each
-// reset assertion. Inputs change 20 ns after a falling edge.
+// rising edge (one clock of latency) and cleared at once by RST_N low. After RST_N rises the
+// reference lets two rising edges pass (the reset synchroniser's) with the code held at 0 and
+// registers again from the third. A release right at a rising edge may be taken by that edge
+// or by the next one (the synchroniser's first flop decides): the reference then carries both
+// readings, CODE must match one of them at every check, and the same one at every check until
+// the two agree again. CODE is compared with the reference at every falling edge (mid-cycle,
+// 100 ns after the edge at 5 MHz), and 1 ns after each reset assertion, where the register
+// and the synchroniser must be cleared too. Inputs change 20 ns after a falling edge.
 //
 // Input sequences, each at I_REF = 5 uA and 20 uA:
 //   model     its th[0:14] at the defaults equal the ideal thresholds within 1e-6 LSB
@@ -16,8 +21,11 @@
 //   steps     every ordered pair of mid-code levels, up and down, one clock each
 //   ramps     -0.49 -> 16.51 LSB and back, 0.02 LSB a clock (no level falls on a threshold)
 //   overrange 32 LSB (twice full scale) and dark (0 A)
-//   reset     RST_N low 37 ns after an edge while converting, held over two edges, released
-//             63 ns after an edge; the first edge after release converts again
+//   reset     RST_N low 37 ns after an edge while converting (CODE, the register and the
+//             synchroniser checked 1 ns later), held over two edges, released 63 ns after an
+//             edge (between edges) or right at a rising edge, at 3, 9 and 15 LSB; then four
+//             levels, of which the first two fall on the synchroniser's edges (CODE 0) and the
+//             third edge after the release converts again
 //   bubbles   forced on the model's thermometer (dut.u_enc.t) for one edge: a lone 0 one
 //             place below the top (a comparator caught mid-swing), made both as a stray 1 two
 //             places above the input's n ones (reference n, the input's code) and as a 0 under
@@ -74,6 +82,14 @@ module encoder_bench;
     int  cls_next, ref_class;
     logic [14:0] pat_next, ref_pat;
     real         ref_in_lsb;              // the input sampled by the last edge, LSB
+    // The same, had a release right at an edge been taken one edge later (the late reading);
+    // equal to the above except just after such a release.
+    int  ref_code_l, ref_class_l;
+    logic [14:0] ref_pat_l;
+    int  edges_e, edges_l;                // rising edges since the release, counted to 2
+    realtime t_release = -1.0;            // when RST_N last rose
+    int  reading = 0;                     // after a release at an edge: 0 not yet told, 1 the
+                                          // edge itself took it, 2 the next edge did
 
     always @* begin
         if (forced) begin
@@ -87,12 +103,31 @@ module encoder_bench;
         end
     end
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ref_code <= 0; ref_class <= 0; ref_pat <= '0;
-        end else begin
-            ref_code <= ref_next; ref_class <= cls_next; ref_pat <= pat_next;
-            ref_in_lsb <= i_anode / i_ref;
+    // RST_N low clears the reference at once.
+    always @(negedge rst_n) begin
+        ref_code = 0; ref_class = 0; ref_pat = '0; edges_e = 0;
+        ref_code_l = 0; ref_class_l = 0; ref_pat_l = '0; edges_l = 0;
+    end
+
+    always @(posedge rst_n) begin
+        t_release = $realtime;
+        reading = 0;
+    end
+
+    // Each rising edge, read 1 ps after it so that a release in the same time step is seen
+    // whatever the order of the two events (the inputs never change within 20 ns of an edge).
+    // Early reading: a release at this very edge is taken by it; late: by the next edge.
+    always @(posedge clk) begin
+        realtime t_edge;
+        t_edge = $realtime;
+        #0.001;
+        if (rst_n === 1'b1) begin
+            if (edges_e < 2) edges_e++;
+            else begin ref_code = ref_next; ref_class = cls_next; ref_pat = pat_next; end
+            if (t_release == t_edge) ;   // late reading: this edge is still in reset
+            else if (edges_l < 2) edges_l++;
+            else begin ref_code_l = ref_next; ref_class_l = cls_next; ref_pat_l = pat_next; end
+            ref_in_lsb = i_anode / i_ref;
         end
     end
 
@@ -102,18 +137,45 @@ module encoder_bench;
     endtask
 
     task automatic check_now(string where);
-        if (ref_class == 1) begin
+        if (ref_class == 1 || ref_class_l == 1) begin
             known_limits++;
             $display("known limit at %0.1f ns: thermometer %015b gives code %0d, input %0.2f LSB (lone 0 two places below the top)",
                      $realtime, ref_pat, code, ref_in_lsb);
-        end else if (ref_class == 2) begin
+        end else if (ref_class == 2 || ref_class_l == 2) begin
             report_fail($sformatf("%s: forced thermometer %015b is outside the bench's classes", where, ref_pat));
-        end else begin
+        end else if (ref_code == ref_code_l) begin
             checks++;
             if (code !== 4'(ref_code))
                 report_fail($sformatf("%s: code %b, expected %0d (I_REF %0.0f uA, input %0.4f LSB, rst_n %b)",
                                       where, code, ref_code, i_ref * 1e6, i_anode / i_ref, rst_n));
+        end else begin
+            // just after a release at an edge: either reading, the same one throughout
+            checks++;
+            if (code === 4'(ref_code) && reading != 2) begin
+                if (reading == 0)
+                    $display("release at an edge at %0.1f ns: taken by that edge (code %0d, not %0d)",
+                             t_release, ref_code, ref_code_l);
+                reading = 1;
+            end else if (code === 4'(ref_code_l) && reading != 1) begin
+                if (reading == 0)
+                    $display("release at an edge at %0.1f ns: taken by the next edge (code %0d, not %0d)",
+                             t_release, ref_code_l, ref_code);
+                reading = 2;
+            end else
+                report_fail($sformatf("%s, release at an edge: code %b, expected %0d (taken by that edge) or %0d (by the next)%s",
+                                      where, code, ref_code, ref_code_l,
+                                      reading == 1 ? ", and the edge itself took it before" :
+                                      reading == 2 ? ", and the next edge took it before" : ""));
         end
+    endtask
+
+    // 1 ns after RST_N falls: CODE is checked by check_now; the register and the synchroniser
+    // must be cleared too (no edge has come since).
+    task automatic check_cleared(string where);
+        checks++;
+        if (dut.u_enc.t_q !== '0 || dut.u_enc.rst_sync !== '0)
+            report_fail($sformatf("%s: register %015b, synchroniser %02b, expected all 0",
+                                  where, dut.u_enc.t_q, dut.u_enc.rst_sync));
     endtask
 
     // Mid-cycle check after every edge.
@@ -172,17 +234,21 @@ module encoder_bench;
         // overrange and dark
         level(32); level(32); level(0); level(32); level(7); level(32); level(0); level(0);
         level_a(0.0); level_a(0.0);
-        // reset during conversion
-        for (int c = 3; c <= 15; c += 6) begin
-            level(c); level(c);
-            @(posedge clk); #37;
-            rst_n = 0;
-            #1 check_now("1 ns after RST_N fell");
-            level(c + 0.2); level(c + 0.2);
-            @(posedge clk); #63;
-            rst_n = 1;
-            level(c - 1); level(c + 1);
-        end
+        // reset during conversion; released between edges, then right at an edge
+        for (int c = 3; c <= 15; c += 6)
+            for (int at_edge = 0; at_edge <= 1; at_edge++) begin
+                level(c); level(c);
+                @(posedge clk); #37;
+                rst_n = 0;
+                #1 check_now("1 ns after RST_N fell");
+                check_cleared("1 ns after RST_N fell");
+                level(c + 0.2); level(c + 0.2);
+                @(posedge clk);
+                if (at_edge) rst_n = 1;       // in the edge's own time step
+                else begin #63; rst_n = 1; end
+                // two levels on the synchroniser's edges (CODE 0), then converting again
+                level(c - 1); level(c + 1); level(c); level(c - 2);
+            end
         // bubbles next to the top, forced on the model's thermometer
         for (int n = 0; n <= 13; n++) bubble(((15'd1 << n) - 1) | (15'd1 << (n + 1)), n);  // stray 1 above
         for (int n = 2; n <= 15; n++) bubble(((15'd1 << n) - 1) & ~(15'd1 << (n - 2)), n); // 0 under the top

@@ -12,7 +12,11 @@
 * pole at 0.6 LSB, about 250 ns, lags the ramp); the lag scales with the rate.
 * At 200 us, halving the rate (400 us, tt, I_REF 5 uA, no mismatch, schematic) moved T_0 by
 * 0.015 LSB, T_1 by 0.009 and every other threshold by 0.006 LSB or less (limit 0.02).
-* TMAX 20 ns keeps ngspice's steps bounded on the slow ramp (R10).
+* Step control (R10, R24, doc/design_notes.md note 27): TMAX bounds ngspice's steps on the
+* slow ramp (0.008 LSB of input a step at 100 ns), KLU solves this circuit of some 1,700
+* devices 4 x faster than the default sparse solver with the same solution. Against a 5 ns
+* reference run (tt, 5 uA, no mismatch, extracted array) every threshold sits within
+* 0.0037 LSB at TMAX 100 ns (0.0005 at 20 ns, 0.0015 at 50 ns), 6 times faster than 20 ns.
 .include ../cells/dietra_core.spice
 .include sipm.spice
 .include pins.spice
@@ -36,7 +40,8 @@ XLOAD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddb dietra_t_load
 
 .control
 save v(ph) i(vam) v(irefv) v(vhalf) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
-tran 10n 203u 0 20n
+option klu
+tran 10n 203u 0 100n
 .include ramp_measure.inc
 .endc
 .end

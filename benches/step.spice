@@ -40,9 +40,13 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 .control
 save v(code0) v(code1) v(code2) v(code3) v(vhalf) i(vam) v(t7ref) v(iref) v(ph)
 + v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xcore.pb) v(xdut.xcore.xg7.mid) v(xdut.xcore.xar.x7)
-* TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md)
+* TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md note 7),
+* and this bench reads one edge. KLU, the sparse solver for this circuit of some 2,000
+* devices, and TMAX 5 ns (R24, note 27): at tt, 5 uA every time printed moved by 0.1 ns or
+* less against KLU-less TMAX 2 ns, the codes not at all.
 option trtol=1
-tran 0.5n 3.4u 0 2n
+option klu
+tran 0.5n 3.4u 0 5n
 * the measurement (benches/step_measure.inc) reads these names
 let s_ph = v(ph)
 let s_iin = i(vam)

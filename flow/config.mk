@@ -15,12 +15,19 @@ SKY130_HD_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Port buffers: a plain kit buf_2 on each input and output. Left to itself the placer's
+# buffer_ports picks sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell, so that every T[k] and
+# CODE bit would carry a delay buffer that nothing asked for (R26 counted them with the hold
+# buffers). buf_2: one known load on each T[k] wire from the core, and the drive of each CODE
+# bit into its inv_1 and 10 fF.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Repair hold to 0.1 ns above zero (the 5 % derate is in the SDC), setup has 200 ns to spare.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
-# About 40 cells: a fixed 100 um square, so that the met4/met5 grid (27 um pitch) has straps
-# over the rows and the 21 pins have room on the edge.
+# About 70 cells routed (42 from synthesis, then port, clock-tree and hold buffers): a fixed
+# 100 um square, so that the met4/met5 grid (27 um pitch) has straps over the rows and the
+# 21 pins have room on the edge.
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.30

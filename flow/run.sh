@@ -2,7 +2,8 @@
 # DIETRA encoder through the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, sky130hd),
 # one clean run in build/flow/, then the figures from the flow's own reports:
 #   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
-#   route_violations            (flow/report.py; nothing printed and exit 1 if one is missing)
+#   route_violations, cells, hold_buffers, hold_buffers_on_t   (flow/report.py, with a line
+#   for each hold buffer and its nets; nothing printed and exit 1 if one is missing)
 # Run from anywhere:  flow/run.sh        (the command bench 'flow' of signoff/dietra.toml)
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"

@@ -3,15 +3,19 @@
 
 Each case in tests/cases/ feeds a measurement include of benches/ with ideal waveforms
 whose answer is known, runs it in ngspice, and compares what it prints. A case whose
-figures must not be printed (a missing or garbled input) passes only if none is printed.
-Prints one line a case and closes with 'N passed, N failed'. Exit 1 on any failure, and
-when ngspice is missing or a case file is absent.
+figures must not be printed (a missing or garbled input) passes only if none is printed
+and the measurement printed its refusal line ("... no figure is printed").
+Run by unittest, one test a case of EXPECT (test_<case>, in EXPECT's order, one ngspice run
+each, one after another); a failing case gives what differs. Closes with 'N passed, N failed'.
+Exit 1 on any failure or error; a missing ngspice or case file fails the case, never skips it.
+Run: python3 tests/run_tests.py [unittest options, e.g. -k ramp]
 """
 
 import re
 import shutil
 import subprocess
 import sys
+import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +71,13 @@ def run(case):
     if want is None:
         named = [name for name in printed if name in ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw")
                  or name.startswith("keeper_pct")]
-        return (not named), ("no figure printed" if not named else f"printed {named} although its input is missing")
+        if named:
+            return False, f"printed {named} although its input is missing"
+        # the measurement itself must have run and refused: a deck that never reached it
+        # (a missing include, a fatal error) prints no figure either
+        if "no figure is printed" not in text:
+            return False, "no figure printed, but the measurement's refusal line is missing (did it run?)"
+        return True, "no figure printed, the measurement's refusal line is there"
     if done.returncode != 0:
         return False, f"ngspice exit {done.returncode}"
     wrong = [f"{name} printed although it rests on a measure that failed"
@@ -80,17 +90,51 @@ def run(case):
     return not wrong, "; ".join(wrong) or "as expected"
 
 
-def main():
-    if not shutil.which("ngspice"):
-        print("ngspice is not on the PATH: the measurement tests can't run")
-        return 1
-    passed = failed = 0
-    for case in EXPECT:
+class Measurements(unittest.TestCase):
+    """One test a case of EXPECT, made below: test_<case>."""
+
+    def setUp(self):
+        if not shutil.which("ngspice"):
+            self.fail("ngspice is not on the PATH: the measurement tests can't run")
+
+
+def case_test(case):
+    def test(self):
         ok, why = run(case)
-        print(f"{'PASS' if ok else 'FAIL'} {case}: {why}")
-        passed, failed = passed + ok, failed + (not ok)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+        if not ok:
+            self.fail(why)
+    return test
+
+
+for _case in EXPECT:
+    setattr(Measurements, f"test_{_case}", case_test(_case))
+# None fails today. A case that fails and is kept gets marked here, with its reason:
+# Measurements.test_<case> = unittest.expectedFailure(Measurements.test_<case>)  # why
+
+
+class CountingResult(unittest.TextTestResult):
+    """Counts the passed tests for the closing line."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.passed = 0
+
+    def addSuccess(self, test):
+        super().addSuccess(test)
+        self.passed += 1
+
+
+def main():
+    order = {f"test_{case}": place for place, case in enumerate(EXPECT)}
+    loader = unittest.TestLoader()
+    loader.sortTestMethodsUsing = lambda a, b: (order[a] > order[b]) - (order[a] < order[b])
+    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2, resultclass=CountingResult)
+    result = unittest.main(testLoader=loader, testRunner=runner, exit=False).result
+    # a skip or an unexpected success counts as a failure: a check that can't run fails
+    failed = len(result.failures) + len(result.errors) + len(result.skipped) + len(result.unexpectedSuccesses)
+    kept = f", {len(result.expectedFailures)} expected failures" if result.expectedFailures else ""
+    print(f"{result.passed} passed, {failed} failed{kept}")
+    return 1 if failed or not result.testsRun else 0
 
 
 if __name__ == "__main__":

@@ -8,8 +8,11 @@ lines are known: two corners, two I_REF, mismatch samples, a missed row, a row n
 the drawn array's configuration, wake logs and a crossings record. Each test copies it to a
 scratch folder, changes one thing and runs the generator there: the known answer, the least
 and greatest in both orders of values.csv, and missing or garbled inputs, which must fail
-(exit non-zero) and write no datasheet. Prints one line a test and closes with
-'N passed, N failed'; exit 1 on any failure.
+(exit non-zero) and write no datasheet. Run by unittest, one test a case of TESTS
+(test_<case>, in TESTS' order); a failing case gives what differs. Closes with
+'N passed, N failed'; exit 1 on any failure or error. A missing case tree or generator fails
+every case, never skips it.
+Run: python3 tests/test_datasheet.py [unittest options, e.g. -k missing]
 """
 
 import contextlib
@@ -19,6 +22,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -264,20 +268,51 @@ TESTS = {
 }
 
 
+class Datasheet(unittest.TestCase):
+    """One test a case of TESTS, made below: test_<case>."""
+
+    def setUp(self):
+        if not CASE.is_dir() or not GENERATOR.is_file():
+            self.fail(f"missing {CASE} or {GENERATOR}")
+
+
+def case_test(check):
+    def test(self):
+        ok, why = check()
+        if not ok:
+            self.fail(why)
+    return test
+
+
+for _name, _check in TESTS.items():
+    setattr(Datasheet, f"test_{_name}", case_test(_check))
+# None fails today. A case that fails and is kept gets marked here, with its reason:
+# Datasheet.test_<case> = unittest.expectedFailure(Datasheet.test_<case>)  # why
+
+
+class CountingResult(unittest.TextTestResult):
+    """Counts the passed tests for the closing line."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.passed = 0
+
+    def addSuccess(self, test):
+        super().addSuccess(test)
+        self.passed += 1
+
+
 def main():
-    if not CASE.is_dir() or not GENERATOR.is_file():
-        print(f"missing {CASE} or {GENERATOR}")
-        return 1
-    passed = failed = 0
-    for name, test in TESTS.items():
-        try:
-            ok, why = test()
-        except Exception as err:  # a test that can't run fails
-            ok, why = False, f"{type(err).__name__}: {err}"
-        print(f"{'PASS' if ok else 'FAIL'} datasheet_{name}: {why}")
-        passed, failed = passed + ok, failed + (not ok)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    order = {f"test_{name}": place for place, name in enumerate(TESTS)}
+    loader = unittest.TestLoader()
+    loader.sortTestMethodsUsing = lambda a, b: (order[a] > order[b]) - (order[a] < order[b])
+    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2, resultclass=CountingResult)
+    result = unittest.main(testLoader=loader, testRunner=runner, exit=False).result
+    # a skip or an unexpected success counts as a failure: a check that can't run fails
+    failed = len(result.failures) + len(result.errors) + len(result.skipped) + len(result.unexpectedSuccesses)
+    kept = f", {len(result.expectedFailures)} expected failures" if result.expectedFailures else ""
+    print(f"{result.passed} passed, {failed} failed{kept}")
+    return 1 if failed or not result.testsRun else 0
 
 
 if __name__ == "__main__":

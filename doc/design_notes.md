@@ -257,3 +257,55 @@ extracted array; encoder_bench, encoder_reset and flow at tt alone, no corner be
     here: the flow's slow corner is ss, 1.60 V, 100 C (setup slack 156.9 ns), so the
     encoder's timing at 125 C is not run (the worst setup path leaves 156.9 ns of the 200 ns
     period at 100 C; no figure at 125 C is claimed).
+
+## CI time, the main job and the encoder's constraints
+
+Runs: scratch copies of the run decks that `signoff sim signoff/dietra.toml BENCH --corner tt
+--at iref=5u --samples 0` wrote (extracted array), each with `rusage all` and its time vector
+written after the transient, run by `ngspice -b` on one thread, five or six at once on the
+8-core machine (build/prof/, not committed). Times are wall seconds of one run.
+
+27. **Where a run's time goes.** The function run of revision 2 (SPARSE solver, TMAX 5 ns,
+    TRTOL 1) took 739 s: 13,708 accepted and 1,996 rejected timepoints, 63,817 Newton
+    iterations, of which the device load took 480 s, the factor 157 s and the solve 49 s.
+    The load is some 7 ms an iteration: the extracted array alone holds 1,375 devices (every
+    finger of a copy and every dummy unit is one BSIM4 instance), the encoder's kit cells some
+    500 more. Of the timepoints, 3,486 sit in the 5 ns after a rising clock edge, 3,041 after
+    a falling one, 681 in the 20 ns after a level change and 1,787 in the 5 us first level;
+    most of the rest are TMAX-bound (35 us / 5 ns = 7,000). Levers, each measured alone:
+    KLU in place of SPARSE cut the factor and solve 3.5 x with the same iterations and the
+    same figures (531 s); TMAX 20 / 50 ns with TRTOL 1: 445 / 420 s (the edges and their
+    1,980 rejected steps remain); TRTOL 7 (ngspice's default) with TMAX 50 ns: 243 s, 5,960
+    timepoints, 241 rejected, but see note 28; TMAX 100 ns gains nothing over 50 ns (242 s),
+    the edges then hold two thirds of the timepoints. The step run: 111 s -> 80 s with KLU
+    (the same figures), 77 s with TMAX 5 ns (every time printed within 0.1 ns of TMAX 2 ns).
+    The ramp run (TMAX 20 ns, 10,174 timepoints, every one TMAX-bound): 290 s; KLU 203 s
+    (the same figures); KLU and TMAX 50 / 100 ns: 91 / 46 s. Against a 5 ns reference run
+    (40,615 timepoints, 663 s) the thresholds sit within 0.0005 LSB at 20 ns, 0.0015 LSB at
+    50 ns and 0.0037 LSB at 100 ns (the gain error within 0.004, 0.002 and 0.015 %); the
+    ramp's own lag behind the PB pole moves T_0 by 0.015 LSB per halving of its rate. Taken:
+    KLU everywhere in the three decks, TMAX 100 ns on the ramp (and so in the model bench,
+    which runs the ramp deck), TMAX 5 ns on the step, TMAX 50 ns on the staircase. The
+    model run was 287 s, of which its transistor ramp 229 s and the array's DC sweep 40 s.
+28. **Trapezoidal steps at TRTOL 7 let the kit flops miss a settled input.** Function run,
+    tt, 5 uA, KLU, TMAX 50 ns, TRTOL 7, trapezoidal: T5 rose 9.5 ns before the edge at
+    10.1 us and the register still latched code 5 (trapezoidal TRTOL 1 latched 6); so did
+    T6 at 11.1 us (9.7 ns) and one more: 3 of 175 edges, none of them read by the bench (each
+    the first edge of a level), the fault of note 7. Cause: at the clock edge a long step lets
+    Newton settle the latch's loop back into its old state, and the local truncation error
+    of a state that did not move is small, so the step is accepted; TRTOL 1 shortens every
+    step, at 1.6 x the time (420 s against 259 s). Fix: Gear (BDF2) integration, which damps
+    the latch's regenerative mode instead of ringing on it, at TRTOL 7: 267 s, and the codes
+    latched at all 175 edges equal those of trapezoidal TRTOL 1 but one, an edge at which
+    the comparator switches within a few ns of the clock (see note 29). Taken for the
+    staircase (function bench). The step bench, which reads one edge right after a race,
+    keeps trapezoidal TRTOL 1.
+29. **The one edge where Gear and trapezoidal steps latch different codes is a race.** The
+    same staircase (tt, 5 uA, TMAX 50 ns, KLU) with T4, T9, T10 and CLK saved: on the fall
+    from 11 to 10 LSB at 24.002 us, T10 falls 2.7 ns before the edge at 24.100 us with Gear,
+    TRTOL 7, and 0.07 ns after it with trapezoidal steps, TRTOL 1: 98 ns after the input
+    moved, the comparator's fall meets the edge, so either code is right for that edge (it
+    is not read: the bench reads each level 700 and 900 ns after its change). Gear at TRTOL 1
+    (548 s, 3,757 rejected steps) differs from trapezoidal TRTOL 1 at one other such edge
+    (27.1 us). Of the bits saved (T4 to T7, T9 to T11), each that settled 3 ns or more
+    before an edge was latched there in every run but the trapezoidal TRTOL 7 one (note 28).
