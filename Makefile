@@ -55,6 +55,7 @@ unit-tests: netlists
 	python3 flow/test_report.py
 	python3 tests/encoder/test_benches.py
 	python3 tests/test_model.py
+	python3 tests/test_run_times.py
 
 # Both configurations at once (R24): the drawn array's runs fill the cores that the main
 # configuration's last runs leave idle. The array's log is printed once both have ended.

@@ -18,6 +18,8 @@ import sys
 import unittest
 from pathlib import Path
 
+import counting_main  # tests/counting_main.py: the shared unittest entry point
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -112,29 +114,8 @@ for _case in EXPECT:
 # Measurements.test_<case> = unittest.expectedFailure(Measurements.test_<case>)  # why
 
 
-class CountingResult(unittest.TextTestResult):
-    """Counts the passed tests for the closing line."""
-
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.passed = 0
-
-    def addSuccess(self, test):
-        super().addSuccess(test)
-        self.passed += 1
-
-
 def main():
-    order = {f"test_{case}": place for place, case in enumerate(EXPECT)}
-    loader = unittest.TestLoader()
-    loader.sortTestMethodsUsing = lambda a, b: (order[a] > order[b]) - (order[a] < order[b])
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2, resultclass=CountingResult)
-    result = unittest.main(testLoader=loader, testRunner=runner, exit=False).result
-    # a skip or an unexpected success counts as a failure: a check that can't run fails
-    failed = len(result.failures) + len(result.errors) + len(result.skipped) + len(result.unexpectedSuccesses)
-    kept = f", {len(result.expectedFailures)} expected failures" if result.expectedFailures else ""
-    print(f"{result.passed} passed, {failed} failed{kept}")
-    return 1 if failed or not result.testsRun else 0
+    return counting_main.main(list(EXPECT))
 
 
 if __name__ == "__main__":

@@ -25,6 +25,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import counting_main  # tests/counting_main.py: the shared unittest entry point
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet_run"
 GENERATOR = ROOT / "scripts" / "datasheet.py"
@@ -290,29 +292,8 @@ for _name, _check in TESTS.items():
 # Datasheet.test_<case> = unittest.expectedFailure(Datasheet.test_<case>)  # why
 
 
-class CountingResult(unittest.TextTestResult):
-    """Counts the passed tests for the closing line."""
-
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.passed = 0
-
-    def addSuccess(self, test):
-        super().addSuccess(test)
-        self.passed += 1
-
-
 def main():
-    order = {f"test_{name}": place for place, name in enumerate(TESTS)}
-    loader = unittest.TestLoader()
-    loader.sortTestMethodsUsing = lambda a, b: (order[a] > order[b]) - (order[a] < order[b])
-    runner = unittest.TextTestRunner(stream=sys.stdout, verbosity=2, resultclass=CountingResult)
-    result = unittest.main(testLoader=loader, testRunner=runner, exit=False).result
-    # a skip or an unexpected success counts as a failure: a check that can't run fails
-    failed = len(result.failures) + len(result.errors) + len(result.skipped) + len(result.unexpectedSuccesses)
-    kept = f", {len(result.expectedFailures)} expected failures" if result.expectedFailures else ""
-    print(f"{result.passed} passed, {failed} failed{kept}")
-    return 1 if failed or not result.testsRun else 0
+    return counting_main.main(list(TESTS))
 
 
 if __name__ == "__main__":
