@@ -1,17 +1,20 @@
 DIETRA design review
 ====================
 
-The plan was reviewed three times before and during the work: R1 to R10 on the first plan,
+The plan was reviewed five times before and during the work: R1 to R10 on the first plan,
 nothing simulated; C1 and C2, a second review of the plan; R11 to R21 on the first cut's
 runs and on revision 2 of the plan (the comparator's copy cascodes, keeper level, gain-error
-budget, N = 8, the drawn array). Each finding's failing case, severity, fix (or the reason
+budget, N = 8, the drawn array); R22 to R26 on the whole run of revision 2 with the drawn
+array, and R27 to R30 on revision 3 of the plan (the comparator clamped on both sides, not
+built yet; CI time, the main job and the encoder's constraints, built). Each finding's failing case, severity, fix (or the reason
 for none), the test or run that answers it, and what that run showed. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs:
 ``signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`` and the whole
 ``signoff run`` of both configurations on 2026-12-24 (`RUN` below: commit 09d1b0c, and
-commit c48d4eb, whose figures of the same circuit are equal), on the extracted array
-unless a row says schematic; crossings: ``make crossings`` (schematic), doc/crossings.md.
-Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 16).
+commit c48d4eb, whose figures of the same circuit are equal; `RUN24`: commit fed4af6, the
+clean-clone CI run with the routed encoder, the reset synchroniser and the cut step
+control), on the extracted array unless a row says schematic; crossings: ``make crossings`` (schematic), doc/crossings.md.
+Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 32).
 
 Severity: *high* breaks a binding row at some corner; *medium* eats a budget or a project
 row; *low* a figure or a check of the process.
@@ -187,6 +190,93 @@ row; *low* a figure or a check of the process.
        back (ss_cold headroom, note 18)
      - step bench prints x7_rise_ns
      - RUN: x7_rise 66 / 24 ns (tt), 49 / 9 (ss_cold), 83 / 33 (ff_hot); the largest term of the step at 5 uA (note 18)
+   * - R22
+     - The comparator's charge sits on the wrong node: X[7] climbs 0.3 V through some 1.3 pF
+       before C[7] moves (step_code at ff_hot, 5 uA reads 7; step_mismatch at tt, 5 uA)
+     - high
+     - Revision 3: the keeper moves to C[k], the sink cascode stays saturated in both states
+       and only C[k] swings; the step prints x7_swing_mv
+     - step bench (x7_swing_mv, lead_ns, every corner); step_code, step_mismatch
+     - Revision 3, not built yet. RUN24: step_code @@R22@@
+   * - R23
+     - The fall into the lowest code waits for copy 0 to leave triode (function at ff_hot,
+       5 uA: 2 wrong codes)
+     - high
+     - Revision 3: a current-limited high clamp on C[k] and a pedestal that keeps the input
+       diode's pole at 0.25 LSB within 130 ns; a fall bench (1 -> 0.25 LSB) as a make target
+     - fall bench at every corner (not built yet); function; the step's code_down
+     - Revision 3, not built yet. RUN24: function @@R23@@
+   * - R24
+     - CI ran 82 to 105 minutes against CI's 120-minute limit; a function run took 13 to 29
+       minutes of one core and F1 reran two of them
+     - high
+     - Each deck's step control measured and cut (KLU in the function, ramp, step and model
+       decks; TMAX 50 / 100 / 5 ns on the staircase / ramp / step; Gear integration at the
+       default TRTOL on the staircase, notes 27 to 29); F1 aimed at the step (T7 and T8
+       crossed: code 7); both configurations run at once; no row, corner, I_REF, sample,
+       level or read edge dropped
+     - The clean-clone CI log's wall time; core-minutes per bench read from the run
+       (scripts/run_times.py), in the budget table below
+     - @@R24@@
+   * - R25
+     - The main job (make) took half an hour and printed nothing until the end
+     - medium
+     - make runs both typical function runs at once (scripts/typical.sh) and prints a line as
+       each ends (bench, corner, I_REF, code_errors, minutes) and each level's two codes
+     - make in a fresh clone of commit 9f421aa, idle 8-core machine
+     - 8.2 minutes in all (netlists 1.1 min, the function runs 6.7 and 7.1 min beside each
+       other), 0 wrong codes at both I_REF, a line per run as it ended. Met (<= 10 min)
+   * - R26
+     - The flow buffered the asynchronous inputs for hold (52 of 99 cells); RST_N's release
+       had no synchroniser
+     - medium
+     - A two-flop reset synchroniser (asynchronous assert, release on CLK); false path for
+       hold from T[14:0] and from RST_N, with the reasons in the SDC; plain buf_2 port
+       buffers; the transistor benches simulate the routed netlist, proven equal to the RTL
+       (note 31)
+     - flow (slacks, cells, hold_buffers_on_t: project row flow_hold_buffers_on_t);
+       encoder_reset (sync_errors: project row logic_reset_sync; RTL, Yosys and routed
+       gates); encoder_bench; F4
+     - RUN24: routed encoder 72 cells (99 before), 2 hold buffers, both on the synchroniser's
+       nets (32 hold and 20 delay port buffers before), none on T[14:0]
+       (flow_hold_buffers_on_t 0, met); setup / hold slack 157.1 / 0.99 ns (slow), 158.9 /
+       0.22 ns (fast); 0 route violations; the routed netlist proven equal to the RTL
+       (21 equivalence cells, 17 flops paired); encoder_reset: 0 unknown outputs, 0 of 60
+       synchroniser checks failed (logic_reset_sync, met), in the RTL, the Yosys gates and
+       the routed gates; encoder_bench: 0 failures of 10,819 checks; F4 caught. Met
+   * - R27
+     - K cannot be biased at ss_cold, 20 uA while X[k] sits at revision 2's XR (0.73 V)
+     - high
+     - Revision 3: X[k] at Vdsat(unit) + 50 mV from a wide weak-inversion replica, MNR's
+       drain held there; the keeper bench prints XR, K, VK, VM, H, VH and both cascode edges
+     - keeper bench, every corner and both I_REF
+     - Revision 3, not built yet
+   * - R28
+     - The clamps' cut-offs were priced per nU_T and without INV1's spread
+     - high
+     - Revision 3: keeper at U_T ln 1000 plus its moderate-inversion excess, clamp at
+       0.01 LSB, 2 x 3 sigma(VM) and VM's drift with VDD inside the K..H window; VK and VH
+       tied to an INV1 replica where the crossings need it
+     - keeper bench (both clamps at the trip), crossings, step
+     - Revision 3, not built yet
+   * - R29
+     - The pedestal is sized on today's ANODE, and area spent on gain_sigma enlarges ANODE
+       and PB
+     - medium
+     - Revision 3: one table prices each mirror pair's share of gain_sigma against the anode
+       pole, P, PB's lag, the step's lead, the fall and power; area first to MNR and the units
+     - that table (design notes); power, step, fall, gain_sigma
+     - Revision 3, not built yet. RUN24: gain_sigma @@R29@@
+   * - R30
+     - CI cannot reach 45 minutes by cutting the function runs alone: the ramp (54 runs),
+       the step, the model and the faults hold as much
+     - high
+     - A budget of core-minutes per bench that sums to at most 8 x 40 minutes, read from the
+       CI run; the ramp and model runs cut by the same measurement as the function run
+       (the ramp's TMAX 20 -> 100 ns with KLU: 290 -> 46 s; the model bench runs the ramp
+       deck); the fall bench stays a make target outside CI (revision 3)
+     - The budget table below, from the clean-clone CI run
+     - @@R30@@
    * - C1
      - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
      - high
@@ -200,3 +290,130 @@ row; *low* a figure or a check of the process.
      - The staircase runs up and back down; the step bench runs 8 -> 4 too
      - function (both directions), step (code_down)
      - function: 0 wrong codes both ways at every corner and I_REF but ff_hot, 5 uA (2, the fall into 0.25 LSB); code_down 5 (R12)
+
+CI time budget (R24, R30)
+-------------------------
+
+Core-minutes per bench: runs times minutes each. *Before*: revision 2's decks (SPARSE solver;
+TMAX 5 / 20 / 2 ns on the staircase / ramp / step, TRTOL 1; F1 on function_tt), one run of
+each bench measured at tt, 5 uA on the extracted array, five or six runs at once on the idle
+8-core machine (design note 27), times the number of runs of the whole run; the clean-clone
+CI of commit c48d4eb took 82 minutes (4,941 s: spec 3,804 s, faults 1,010 s) and R24 reads 13
+to 29 minutes a function run there. *Budget*: the design target, summing to at most 8 x 40
+= 320. *After*: read from the clean-clone CI run of commit fed4af6 (`RUN24`) by
+``python3 scripts/run_times.py build/signoff/dietra build/signoff/dietra_array`` (each run's
+time from its command line's and its log's file times); both configurations ran at once, so
+up to 16 runs shared the 8 cores and each run's minutes are longer than alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before: min a run / core-min
+     - Budget, core-min
+     - After (RUN24): core-min (longest run, min)
+   * - function (function_tt, function, function_mismatch, iref_pin)
+     - 14
+     - 12.3 / 172
+     - 115
+     - 114.6 (10.0)
+   * - ramp (dnl, inl, first_transition, dnl_stretch, gain_error, gain_sigma)
+     - 54
+     - 4.8 / 261
+     - 60
+     - 46.2 (1.8)
+   * - step (step_code, step_lead, step_code_tt, step_mismatch)
+     - 22
+     - 1.9 / 41
+     - 45
+     - 41.5 (2.2)
+   * - model (model_agreement)
+     - 6
+     - 4.8 / 29
+     - 15
+     - 9.5 (2.2)
+   * - fault F1
+     - 2 function before; 6 step in RUN24 (on step_code); 2 step now (on step_code_tt)
+     - 12.3 / 25
+     - 10
+     - 16.5 on step_code's 6 runs (5.6); @@F1@@
+   * - fault F2 (layout rebuilt, model_agreement)
+     - 6 model and the layout
+     - 4.8 / 30
+     - 20
+     - 13.6 (4.8)
+   * - first (dietra_array.toml), F3, DRC, LVS, extraction
+     - 16 and 8
+     - about 1.5 / 28 (deck unchanged)
+     - 30
+     - 26.1 (2.0)
+   * - power, anode
+     - 2
+     - 2.8
+     - 5
+     - 2.8 (2.5)
+   * - flow (and the flow inside make netlists), encoder_bench, encoder_reset, F4
+     - 4 and 3
+     - 1
+     - 5
+     - 1.0 (1.0), and 1.1 in make netlists
+   * - make netlists, unit tests
+     - -
+     - 1.5
+     - 5
+     - 1.3 (wall)
+   * - **Sum**
+     - 
+     - **about 590**
+     - **310**
+     - **about 275**
+
+Wall time: RUN24's clean-clone CI took 34.6 minutes on 8 cores (idle machine but for the run
+itself; signoff/dietra.toml 1,998 s, of which the faults 336 s; signoff/dietra_array.toml
+beside it), against 82 minutes before: within the 45-minute limit, over the 30 aimed.
+
+Where a run's time goes, one run at tt, 5 uA (design notes 27 to 30; seconds of one run
+alone, the machine otherwise near idle):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted / rejected timepoints, iterations
+     - Where the timepoints fall
+     - Seconds
+   * - function, before (SPARSE, TMAX 5 ns, trapezoidal TRTOL 1, Yosys encoder)
+     - 13,708 / 1,996, 63,817
+     - 3,486 in the 5 ns after a rising clock edge, 3,041 after a falling one, 681 in the
+       20 ns after a level change, 1,787 in the 5 us first level; the rest TMAX-bound
+     - 739 (load 480, factor 157, solve 49)
+   * - function, KLU, TMAX 50 ns, Gear TRTOL 7, Yosys encoder
+     - 6,524 / 769, 33,485
+     - 2,334 after rising edges, 2,328 after falling ones, 591 after level changes, 806 in
+       the first level
+     - 267
+   * - function, the same with the routed encoder (the deck as committed)
+     - 7,176 / 979, 42,394
+     - (clock edges as above; the clock tree's buffers add iterations)
+     - 506 beside the CI run; 6.7 to 7.1 minutes in make (two at once)
+   * - ramp, before (SPARSE, TMAX 20 ns)
+     - 10,174 / 13, 25,317
+     - all TMAX-bound (203 us / 20 ns)
+     - 290
+   * - ramp, KLU, TMAX 100 ns (as committed)
+     - 2,059 / 15, 5,043
+     - all TMAX-bound
+     - 46
+   * - step, before (SPARSE, TMAX 2 ns, TRTOL 1, Yosys encoder)
+     - 2,382 / 256, 9,847
+     - TMAX-bound but for the edges
+     - 111
+   * - step, KLU, TMAX 5 ns, TRTOL 1, routed encoder (as committed)
+     - 1,795 / 421, 10,109
+     - 
+     - 107
+   * - model, before: its transistor ramp 229 s, the array's DC sweep 40 s, the rest 18 s
+     - 
+     - 
+     - 287; with the ramp as committed about 100

@@ -13,7 +13,8 @@
 # register and of the reset synchroniser, not only the ports. The check asserts that all 17
 # are paired (15 register, 2 synchroniser bits) before the proof, as scripts/synth_encoder.tcl
 # does for Yosys's own netlist: an unpaired flop would leave the proof to the outputs alone.
-# Same proof as there: equiv_simple over two clocks, then equiv_induct.
+# The proof itself is scripts/equiv_proof.tcl, the same as for Yosys's netlist:
+# equiv_simple over two clocks, then equiv_induct.
 
 set pdk    [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set lib    "$pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -21,21 +22,5 @@ set routed [expr {[info exists ::env(ROUTED_V)] ? $::env(ROUTED_V) : "build/flow
 set out    "build/logic"
 file mkdir $out
 
-yosys read_slang rtl/dietra_encoder.sv --top dietra_encoder
-yosys proc
-yosys splitnets
-yosys rename dietra_encoder gold
-yosys read_liberty -ignore_miss_func $lib
-yosys read_verilog $routed
-yosys rename dietra_encoder gate
-yosys flatten gate
-yosys proc
-yosys equiv_make gold gate equiv
-yosys hierarchy -top equiv
-# every register and synchroniser flop paired by name
-yosys select -assert-count 15 {equiv/t:$equiv} {%co1:+[Y]} {equiv/w:t_q*} %i
-yosys select -assert-count 2 {equiv/t:$equiv} {%co1:+[Y]} {equiv/w:rst_sync*} %i
-yosys async2sync
-yosys equiv_simple -seq 2
-yosys equiv_induct
-yosys tee -o $out/equiv_routed.txt.tmp equiv_status -assert
+source scripts/equiv_proof.tcl
+dietra_prove_equal $lib $routed $out/equiv_routed.txt.tmp

@@ -26,7 +26,7 @@ $(FLOW_RESULTS)/6_final.v: rtl/dietra_encoder.sv flow/config.mk flow/dietra_enco
 	flow/run.sh
 
 # The routed netlist equals the RTL, or nothing is written (a failed proof leaves no file).
-build/logic/equiv_routed.txt: $(FLOW_RESULTS)/6_final.v rtl/dietra_encoder.sv flow/equiv_routed.tcl
+build/logic/equiv_routed.txt: $(FLOW_RESULTS)/6_final.v rtl/dietra_encoder.sv flow/equiv_routed.tcl scripts/equiv_proof.tcl
 	@mkdir -p build/logic
 	rm -f $@ build/logic/equiv_routed.txt.tmp
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROUTED_V=$< yosys -q -l build/logic/equiv_routed.log -c flow/equiv_routed.tcl

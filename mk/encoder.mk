@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 ENC_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 ENC_DIR := build/logic
 
-$(ENC_DIR)/dietra_encoder.json: rtl/dietra_encoder.sv scripts/synth_encoder.tcl
+$(ENC_DIR)/dietra_encoder.json: rtl/dietra_encoder.sv scripts/synth_encoder.tcl scripts/equiv_proof.tcl
 	@mkdir -p $(ENC_DIR)
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l $(ENC_DIR)/yosys.log -c scripts/synth_encoder.tcl \
 	  || { rm -f $@; exit 1; }

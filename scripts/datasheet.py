@@ -50,7 +50,7 @@ WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<conds>(?: [a-z_]+=[^ ,]+)*)"
 # Figures of command benches stand on no transistor netlist.
 COMMAND_SOURCE = {"model": "model against the transistor ramp (extracted dietra_array)",
                   "encoder_bench": "model and RTL (Icarus)",
-                  "encoder_reset": "RTL and synthesised kit gates (Icarus)",
+                  "encoder_reset": "RTL, synthesised and routed kit gates (Icarus)",
                   "flow": "routed netlist (OpenROAD; Liberty ss 1.60 V 100 C, ff 1.95 V -40 C)"}
 # The top cell's pins, in the order of cells/dietra.spice.
 PINS = {
@@ -59,7 +59,8 @@ PINS = {
     "IREF": ("in", "analog, current", "reference current I_REF = 1 LSB, 5 .. 20 uA, fed into the pin "
              "(the cascoded NMOS diode MNR; NB = IREF)"),
     "CLK": ("in", "digital", "retiming clock, 5 MHz; CODE is sampled on its rising edge"),
-    "RST_N": ("in", "digital", "asynchronous reset of the encoder's register, active low"),
+    "RST_N": ("in", "digital", "reset, active low: CODE goes to 0 at once; released through a "
+              "two-flop synchroniser, CODE reads the input from the third CLK edge after RST_N rises"),
     "CODE0": ("out", "digital", "code bit 0 (LSB), valid one encoder delay after CLK rises"),
     "CODE1": ("out", "digital", "code bit 1"),
     "CODE2": ("out", "digital", "code bit 2"),
@@ -643,7 +644,8 @@ def write(args):
         "into a PMOS turnaround diode (MPD) and copied 15 times at 1/8 of MPD; comparator k sets its copy "
         "against 2k+1 half-LSB "
         "NMOS sink units, so its threshold sits at (k + 0.5) I_REF. Two CMOS inverters per "
-        "comparator give a 15-bit thermometer code, which a register retimes at 5 MS/s, a "
+        "comparator give a 15-bit thermometer code, which a register retimes at 5 MS/s (its reset "
+        "released on CLK through a two-flop synchroniser), a "
         "three-input-AND stage bubble-corrects and a ROM encodes to 4 bits. One LSB is the "
         "pin-set reference current I_REF, 5 to 20 uA, so full scale is 80 to 320 uA. There is "
         "no trim: every figure is untrimmed.")

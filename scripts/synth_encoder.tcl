@@ -33,27 +33,8 @@ yosys tee -o $out/synth_stat.txt stat -liberty $lib
 yosys write_json $out/dietra_encoder.json
 yosys write_verilog -noattr $out/dietra_encoder_mapped.v
 
-# Check: the mapped netlist (kit cells with their liberty functions) equals the RTL. Both
-# sides' vectors are split into scalars (t_q[3], rst_sync[0]), and the check asserts that
-# every flop of the register and of the reset synchroniser is paired by name before the
-# proof (an unpaired flop would leave the proof to the outputs alone); the routed netlist
-# gets the same check (flow/equiv_routed.tcl).
-yosys design -reset
-yosys read_slang rtl/dietra_encoder.sv --top dietra_encoder
-yosys proc
-yosys splitnets
-yosys rename dietra_encoder gold
-yosys read_liberty -ignore_miss_func $lib
-yosys read_verilog $out/dietra_encoder_mapped.v
-yosys rename dietra_encoder gate
-yosys flatten gate
-yosys proc
-yosys splitnets gate
-yosys equiv_make gold gate equiv
-yosys hierarchy -top equiv
-yosys select -assert-count 15 {equiv/t:$equiv} {%co1:+[Y]} {equiv/w:t_q*} %i
-yosys select -assert-count 2 {equiv/t:$equiv} {%co1:+[Y]} {equiv/w:rst_sync*} %i
-yosys async2sync
-yosys equiv_simple -seq 2
-yosys equiv_induct
-yosys tee -o $out/equiv.txt equiv_status -assert
+# Check: the mapped netlist (kit cells with their liberty functions) equals the RTL, every
+# flop paired by name (scripts/equiv_proof.tcl; the routed netlist gets the same proof in
+# flow/equiv_routed.tcl).
+source scripts/equiv_proof.tcl
+dietra_prove_equal $lib $out/dietra_encoder_mapped.v $out/equiv.txt

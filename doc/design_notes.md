@@ -309,3 +309,35 @@ written after the transient, run by `ngspice -b` on one thread, five or six at o
     (548 s, 3,757 rejected steps) differs from trapezoidal TRTOL 1 at one other such edge
     (27.1 us). Of the bits saved (T4 to T7, T9 to T11), each that settled 3 ns or more
     before an edge was latched there in every run but the trapezoidal TRTOL 7 one (note 28).
+30. **The routed encoder costs the benches 40 % of their time.** The benches now simulate the
+    routed netlist (72 kit cells, 928 transistors: 17 dfrtp_1, 21 buf_2 port and clock
+    buffers, 3 clkbuf_16 of the clock tree, 2 hold delay cells on the synchroniser) in place
+    of Yosys's (40 cells, 595 transistors in revision 2). Step run, tt, 5 uA, KLU, TMAX 5 ns,
+    trapezoidal TRTOL 1: 77 s with the Yosys netlist, 107 s with the routed one (1,795
+    accepted and 421 rejected timepoints against 1,459 and 261: the clock tree's strong
+    buffers give sharper internal edges). With Gear at TRTOL 7 the step run takes 71 s, but
+    its times move by up to 0.4 ns (lead 19.75 against 19.33 ns), and the step's code is a
+    race that a 0.4 ns shift can turn at a lead near 0 (step_mismatch's sample 8 sat at
+    -3.9 ns): the step keeps trapezoidal TRTOL 1, 28 runs at some 2 minutes in the whole
+    run. The make target's two function runs took 6.7 and 7.1 minutes beside each other in
+    a fresh clone (about 4.5 minutes with the Yosys netlist, notes 27 and 28).
+31. **The flow buffered asynchronous inputs for hold (note 26), and reset had no
+    synchroniser.** Fix (R26): the register's reset comes from a two-flop synchroniser
+    (asynchronous assert, release on the second edge); the SDC sets a false path for hold
+    from T[14:0] (a switch inside the flop's window is a bubble or the next sample, which the
+    3-input AND corrects; their setup budget of 20 % of a period stays) and from RST_N, whose
+    release is asynchronous at the synchroniser by design (the release into the register,
+    from the synchroniser's second flop, is timed as recovery and removal at both corners).
+    The placer's port buffers, a delay cell (clkdlybuf4s15_1) on every T[k] and CODE bit by
+    default, are plain buf_2 (BUFFER_PORTS_ARGS). Routed encoder (make flow): 72 cells
+    against 99, 2 hold buffers (on the synchroniser's two nets) against 32 and 20 delay port
+    buffers, none on T[14:0]; setup slack 157.1 / 158.9 ns and hold slack 0.99 / 0.22 ns at
+    the slow / fast Liberty, 0 route violations. The routed netlist is proven equal to the
+    RTL (flow/equiv_routed.tcl: 21 of 21 equivalence cells, the 17 flops paired by name) before
+    its SPICE is written. CODE now reads the input from the third edge after RST_N rises;
+    the staircase releases RST_N at 1 us and reads its first level at 4.74 and 4.94 us.
+32. **A test of a missing input passed when the measurement never ran.** tests/run_tests.py's
+    five missing-input cases passed when no figure was printed; a case deck whose include
+    could not be found (ngspice: "fatal error", exit 0) printed none either, and passed. Fix:
+    such a case passes only if the measurement also printed its refusal line ("... no
+    figure is printed").
