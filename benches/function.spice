@@ -44,14 +44,14 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 .control
 save v(code0) v(code1) v(code2) v(code3) v(vdd) v(irefv) i(v.xiref.vam) v(ph) v(iref)
 * Step control (R24, doc/design_notes.md note 27): KLU, the sparse solver for this circuit of
-* some 2,000 devices (4 x faster factor and solve, the same solution); TMAX 50 ns between
+* some 2,400 devices (4 x faster factor and solve, the same solution); TMAX 50 ns between
 * clock edges (a longer one gains nothing: the clock edges take two thirds of the
 * timepoints); Gear integration at ngspice's default TRTOL (7). With trapezoidal steps at
 * TRTOL 7 the kit flops missed a thermometer bit settled 9.5 ns before the edge (note 7's
 * fault), which TRTOL 1 cured at 1.6 x the time; Gear at TRTOL 7 latched the same codes as
-* trapezoidal TRTOL 1 at 174 of 175 edges (tt, 5 uA; at the other, not read here, T10 falls
-* within 3 ns of the edge, a race, note 29). The step bench, which reads one edge right
-* after a race, keeps trapezoidal steps at TRTOL 1.
+* trapezoidal TRTOL 1 at 174 of 175 edges (tt, 5 uA, with the Yosys encoder netlist; at the
+* other, not read here, T10 falls within 3 ns of the edge, a race, note 29). The step bench,
+* which reads one edge right after a race, keeps trapezoidal steps at TRTOL 1.
 option klu
 option method=gear
 tran 1n 35u 0 50n

@@ -41,9 +41,9 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 save v(code0) v(code1) v(code2) v(code3) v(vhalf) i(vam) v(t7ref) v(iref) v(ph)
 + v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xcore.pb) v(xdut.xcore.xg7.mid) v(xdut.xcore.xar.x7)
 * TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md note 7),
-* and this bench reads one edge. KLU, the sparse solver for this circuit of some 2,000
-* devices, and TMAX 5 ns (R24, note 27): at tt, 5 uA every time printed moved by 0.1 ns or
-* less against KLU-less TMAX 2 ns, the codes not at all.
+* and this bench reads one edge. KLU, the sparse solver for this circuit of some 2,400
+* devices, and TMAX 5 ns (R24, note 27): at tt, 5 uA (Yosys encoder netlist) every time
+* printed moved by 0.1 ns or less against KLU-less TMAX 2 ns, the codes not at all.
 option trtol=1
 option klu
 tran 0.5n 3.4u 0 5n

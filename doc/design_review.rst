@@ -11,10 +11,11 @@ for none), the test or run that answers it, and what that run showed. Corners: t
 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs:
 ``signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`` and the whole
 ``signoff run`` of both configurations on 2026-12-24 (`RUN` below: commit 09d1b0c, and
-commit c48d4eb, whose figures of the same circuit are equal; `RUN24`: commit fed4af6, the
+commit c48d4eb, whose figures of the same circuit are equal; `RUN24`: commit 491a511, the
 clean-clone CI run with the routed encoder, the reset synchroniser and the cut step
-control), on the extracted array unless a row says schematic; crossings: ``make crossings`` (schematic), doc/crossings.md.
-Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 32).
+control), on the extracted array unless a row says schematic; crossings: ``make crossings``
+(schematic), doc/crossings.md.
+Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 33).
 
 Severity: *high* breaks a binding row at some corner; *medium* eats a budget or a project
 row; *low* a figure or a check of the process.
@@ -102,7 +103,7 @@ row; *low* a figure or a check of the process.
        and faults F1, F2, F4): make test took 4941 s, 82 minutes on 8 cores (within CI's 120,
        not within the 30 aimed). signoff's spec group took 3804 s (a function run on the
        extracted array takes about 13 to 15 minutes of one core, and 16 of them run; a model
-       run 3.5 to 5 minutes), the faults 1010 s. Missed
+       run 3.5 to 5 minutes), the faults 1010 s. Missed then; RUN24 took 35.8 minutes (R24)
    * - R11
      - At ff_hot the keep level fell into the units' triode edge (X[7] 0.21 V); C[k]
        carried the copy's 200 um drain
@@ -197,7 +198,9 @@ row; *low* a figure or a check of the process.
      - Revision 3: the keeper moves to C[k], the sink cascode stays saturated in both states
        and only C[k] swings; the step prints x7_swing_mv
      - step bench (x7_swing_mv, lead_ns, every corner); step_code, step_mismatch
-     - Revision 3, not built yet. RUN24: step_code @@R22@@
+     - Revision 3, not built yet. RUN24 (revision 2): step_code reads 7 at ff_hot, 5 uA
+       (lead -9.5 ns, X[7]'s rise 82.7 ns of the 159 ns from the step to C[7] at VM), 8
+       elsewhere; step_mismatch 7 in sample 8 at tt, 5 uA (lead -3.8 ns); both pending
    * - R23
      - The fall into the lowest code waits for copy 0 to leave triode (function at ff_hot,
        5 uA: 2 wrong codes)
@@ -205,7 +208,9 @@ row; *low* a figure or a check of the process.
      - Revision 3: a current-limited high clamp on C[k] and a pedestal that keeps the input
        diode's pole at 0.25 LSB within 130 ns; a fall bench (1 -> 0.25 LSB) as a make target
      - fall bench at every corner (not built yet); function; the step's code_down
-     - Revision 3, not built yet. RUN24: function @@R23@@
+     - Revision 3, not built yet. RUN24 (revision 2): function reads 2 wrong codes at
+       ff_hot, 5 uA (the fall into 0.25 LSB), 0 elsewhere; code_down 5 at every corner and
+       I_REF; pending
    * - R24
      - CI ran 82 to 105 minutes against CI's 120-minute limit; a function run took 13 to 29
        minutes of one core and F1 reran two of them
@@ -217,7 +222,13 @@ row; *low* a figure or a check of the process.
        level or read edge dropped
      - The clean-clone CI log's wall time; core-minutes per bench read from the run
        (scripts/run_times.py), in the budget table below
-     - @@R24@@
+     - RUN24: the clean-clone CI (empty HOME, idle 8-core machine) took 35.8 minutes
+       (make test 2,145 s; signoff/dietra.toml 2,066 s, of which the faults 282 s, with
+       signoff/dietra_array.toml beside it), 234 CPU-minutes, against 82 minutes before;
+       SIGNOFF OPEN with the same five pending rows, F1 to F4 caught. Every figure of the
+       run within its noise of revision 2's run (README, Results: at most 0.004 LSB in any
+       threshold, about 0.03 % in gain_error, 0.2 ns in the step's times; every code the
+       same). Met (<= 45 min); the 30-minute aim missed, see the budget below
    * - R25
      - The main job (make) took half an hour and printed nothing until the end
      - medium
@@ -266,7 +277,8 @@ row; *low* a figure or a check of the process.
      - Revision 3: one table prices each mirror pair's share of gain_sigma against the anode
        pole, P, PB's lag, the step's lead, the fall and power; area first to MNR and the units
      - that table (design notes); power, step, fall, gain_sigma
-     - Revision 3, not built yet. RUN24: gain_sigma @@R29@@
+     - Revision 3, not built yet. RUN24 (revision 2): gain_sigma 1.68 % at ss_cold, 5 uA
+       (1.41, 1.27, 1.11, 0.92, 0.73 % at the other pairs); power 8.85 mW; pending
    * - R30
      - CI cannot reach 45 minutes by cutting the function runs alone: the ramp (54 runs),
        the step, the model and the faults hold as much
@@ -276,7 +288,10 @@ row; *low* a figure or a check of the process.
        (the ramp's TMAX 20 -> 100 ns with KLU: 290 -> 46 s; the model bench runs the ramp
        deck); the fall bench stays a make target outside CI (revision 3)
      - The budget table below, from the clean-clone CI run
-     - @@R30@@
+     - Core-minutes of RUN24 in the budget table below: about 288 against a budget of 310
+       (two benches over their line: the function runs and the drawn array's first-transition
+       runs, stretched while both configurations share the cores); about 590 before. Met in
+       sum
    * - C1
      - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
      - high
@@ -299,11 +314,13 @@ TMAX 5 / 20 / 2 ns on the staircase / ramp / step, TRTOL 1; F1 on function_tt), 
 each bench measured at tt, 5 uA on the extracted array, five or six runs at once on the idle
 8-core machine (design note 27), times the number of runs of the whole run; the clean-clone
 CI of commit c48d4eb took 82 minutes (4,941 s: spec 3,804 s, faults 1,010 s) and R24 reads 13
-to 29 minutes a function run there. *Budget*: the design target, summing to at most 8 x 40
-= 320. *After*: read from the clean-clone CI run of commit fed4af6 (`RUN24`) by
-``python3 scripts/run_times.py build/signoff/dietra build/signoff/dietra_array`` (each run's
-time from its command line's and its log's file times); both configurations ran at once, so
-up to 16 runs shared the 8 cores and each run's minutes are longer than alone.
+to 29 minutes a function run there. *Budget*: the design target, set from the single runs
+of note 27 before the whole run, summing to at most 8 x 40 = 320. *After*: read from
+`RUN24`, the clean-clone CI run of commit 491a511, by ``python3 scripts/run_times.py
+build/signoff/dietra build/signoff/dietra_array`` (each run's time from its command line's
+and its log's file times). Both configurations run at once, so for part of the run up to 16
+runs shared the 8 cores and each run's minutes are longer than alone: the same CI used 234
+CPU-minutes in all (the shell's user time), against some 286 run-minutes summed here.
 
 .. list-table::
    :header-rows: 1
@@ -317,47 +334,47 @@ up to 16 runs shared the 8 cores and each run's minutes are longer than alone.
      - 14
      - 12.3 / 172
      - 115
-     - 114.6 (10.0)
+     - 124.6 (11.6): over its line by 8 %
    * - ramp (dnl, inl, first_transition, dnl_stretch, gain_error, gain_sigma)
      - 54
      - 4.8 / 261
      - 60
-     - 46.2 (1.8)
-   * - step (step_code, step_lead, step_code_tt, step_mismatch)
+     - 51.5 (2.1)
+   * - step (step_code, step_code_tt, step_lead, step_mismatch)
      - 22
      - 1.9 / 41
      - 45
-     - 41.5 (2.2)
+     - 43.7 (2.3)
    * - model (model_agreement)
      - 6
      - 4.8 / 29
      - 15
-     - 9.5 (2.2)
+     - 9.3 (2.2)
    * - fault F1
-     - 2 function before; 6 step in RUN24 (on step_code); 2 step now (on step_code_tt)
+     - 2 function before; 2 step now (step_code_tt)
      - 12.3 / 25
      - 10
-     - 16.5 on step_code's 6 runs (5.6); @@F1@@
+     - 5.4 (1.9), with the copy's extraction
    * - fault F2 (layout rebuilt, model_agreement)
      - 6 model and the layout
      - 4.8 / 30
      - 20
-     - 13.6 (4.8)
+     - 13.5 (4.6)
    * - first (dietra_array.toml), F3, DRC, LVS, extraction
      - 16 and 8
      - about 1.5 / 28 (deck unchanged)
      - 30
-     - 26.1 (2.0)
+     - 33.8 (2.7): over its line by 13 %
    * - power, anode
      - 2
      - 2.8
      - 5
-     - 2.8 (2.5)
+     - 2.9 (2.6)
    * - flow (and the flow inside make netlists), encoder_bench, encoder_reset, F4
      - 4 and 3
      - 1
      - 5
-     - 1.0 (1.0), and 1.1 in make netlists
+     - 0.9 (0.9), and about 1 in make netlists
    * - make netlists, unit tests
      - -
      - 1.5
@@ -367,11 +384,13 @@ up to 16 runs shared the 8 cores and each run's minutes are longer than alone.
      - 
      - **about 590**
      - **310**
-     - **about 275**
+     - **about 288**
 
-Wall time: RUN24's clean-clone CI took 34.6 minutes on 8 cores (idle machine but for the run
-itself; signoff/dietra.toml 1,998 s, of which the faults 336 s; signoff/dietra_array.toml
-beside it), against 82 minutes before: within the 45-minute limit, over the 30 aimed.
+Wall time: RUN24's clean-clone CI took 35.8 minutes on 8 cores, the machine idle but for the
+run (signoff/dietra.toml 2,066 s, of which the faults 282 s; signoff/dietra_array.toml beside
+it), against 82 minutes before: within the 45-minute limit, over the 30 aimed. The clean-clone
+CI of commit fed4af6, the same decks with F1 still on step_code, took 34.6 minutes; its
+values.csv equals RUN24's in every figure the two share.
 
 Where a run's time goes, one run at tt, 5 uA (design notes 27 to 30; seconds of one run
 alone, the machine otherwise near idle):
@@ -396,7 +415,7 @@ alone, the machine otherwise near idle):
    * - function, the same with the routed encoder (the deck as committed)
      - 7,176 / 979, 42,394
      - (clock edges as above; the clock tree's buffers add iterations)
-     - 506 beside the CI run; 6.7 to 7.1 minutes in make (two at once)
+     - 506 beside a CI run; 6.7 and 7.1 minutes in make (two at once)
    * - ramp, before (SPARSE, TMAX 20 ns)
      - 10,174 / 13, 25,317
      - all TMAX-bound (203 us / 20 ns)
@@ -416,4 +435,4 @@ alone, the machine otherwise near idle):
    * - model, before: its transistor ramp 229 s, the array's DC sweep 40 s, the rest 18 s
      - 
      - 
-     - 287; with the ramp as committed about 100
+     - 287; about 93 a run in RUN24 (its ramp as committed)

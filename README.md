@@ -56,47 +56,62 @@ capacitors (bottom left), bias rows (bottom right).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/dietra.toml` of commit c48d4eb
-(2026-12-24, CI on a clean clone; revision 2) with the comparator array **extracted** from its
-drawn layout (Magic, C only; the input, gain stages and encoder are schematic / kit-cell
-netlists), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
-1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows and gain_sigma with 8 fixed-seed mismatch
-samples at every corner, step_mismatch and function_mismatch with 8 and 4 samples at tt. The
-model row compares the real-number model with the transistor ramp (extracted array); the
-logic rows are Icarus runs of the model and the encoder RTL / kit gates and the stock
-OpenROAD flow. The array's own configuration (`signoff run signoff/dietra_array.toml`, same
-run) passes whole: DRC (KLayout and Magic), LVS (netgen), extraction, and its
-first_transition row. Planted faults F1, F2 and F4 (signoff/dietra.toml) and F3
-(signoff/dietra_array.toml) are all caught. Only the last line of a `signoff run`, SIGNOFF
-PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF OPEN, with every miss in
-signoff/pending. doc/datasheet.md is generated from the same run (`make datasheet`) and
-gives least, typical and greatest for every row.
+Every figure below is from the whole `signoff run signoff/dietra.toml` of commit 491a511
+(2026-12-24, CI on a clean clone, 8 cores; revision 2 with the routed encoder, its reset
+synchroniser and the decks' step control of design notes 27 to 29) with the comparator array
+**extracted** from its drawn layout (Magic, C only; the input and gain stages are schematic
+netlists, the encoder the flow's routed kit-cell netlist), at the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA; the ramp
+rows and gain_sigma with 8 fixed-seed mismatch samples at every corner, step_mismatch and
+function_mismatch with 8 and 4 samples at tt. The model row compares the real-number model
+with the transistor ramp (extracted array); the logic rows are Icarus runs of the model, the
+encoder RTL and its Yosys and routed kit gates, and the stock OpenROAD flow. The array's own
+configuration (`signoff run signoff/dietra_array.toml`, same run) passes whole: DRC (KLayout
+and Magic), LVS (netgen), extraction, and its first_transition row. Planted faults F1 (on
+step_code_tt), F2 and F4 (signoff/dietra.toml) and F3 (signoff/dietra_array.toml) are all
+caught. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
+signoff/dietra.toml's state is SIGNOFF OPEN, with every miss in signoff/pending.
+doc/datasheet.md is generated from the same run (`make datasheet`) and gives least, typical
+and greatest for every row. That run's CI took 35.8 minutes on the idle 8-core machine
+(R24: 82 before).
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | extracted | met |
 | function: the same, every corner | 0 | 2 | ff_hot, 5 uA (the fall into 0.25 LSB) | extracted | missed (pending) |
-| dnl (8 samples) | <= 0.5 LSB | 0.185 LSB | ss_cold, 5 uA, sample 6 | extracted | met |
-| inl (8 samples) | <= 0.5 LSB | 0.169 LSB | ss_cold, 20 uA, sample 2 | extracted | met |
-| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.465 .. 0.551 LSB | ff_hot 20 uA sample 7 / ss_cold 5 uA sample 3 | extracted | met |
-| dnl_stretch | <= 0.3 LSB | 0.185 LSB | ss_cold, 5 uA | extracted | met (stretch) |
-| step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, 5 uA (lead -9.6 ns) | extracted | missed (pending); 8 elsewhere |
-| step_lead (20 uA) | >= 50 ns | 8.3 ns | ff_hot | extracted | missed (stretch) |
+| dnl (8 samples) | <= 0.5 LSB | 0.184 LSB | ss_cold, 5 uA, sample 6 | extracted | met |
+| inl (8 samples) | <= 0.5 LSB | 0.168 LSB | ss_cold, 20 uA, sample 2 | extracted | met |
+| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.463 .. 0.553 LSB | ff_hot 20 uA sample 7 / ss_cold 5 uA sample 3 | extracted | met |
+| dnl_stretch | <= 0.3 LSB | 0.184 LSB | ss_cold, 5 uA | extracted | met (stretch) |
+| step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, 5 uA (lead -9.5 ns) | extracted | missed (pending); 8 elsewhere |
+| step_lead (20 uA) | >= 50 ns | 8.5 ns | ff_hot | extracted | missed (stretch) |
 | anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
 | power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
-| model_agreement | <= 0.25 LSB | 0.032 LSB (0.006 .. 0.032) | tt, 5 uA | model against the extracted transistor ramp | met |
-| logic_bench (10741 checks) | 0 failures | 0 | - | model and encoder RTL (Icarus) | met |
-| logic_reset | 0 unknown outputs | 0 | - | RTL and synthesised kit gates (Icarus) | met |
-| setup_slack_slow / hold_slack_slow | >= 0 ns | 156.9 / 1.29 ns | Liberty ss, 1.60 V, 100 C | routed encoder (OpenROAD) | met |
-| setup_slack_fast / hold_slack_fast | >= 0 ns | 158.8 / 0.34 ns | Liberty ff, 1.95 V, -40 C | routed encoder (OpenROAD) | met |
+| model_agreement | <= 0.25 LSB | 0.029 LSB (0.006 .. 0.029) | tt, 5 uA | model against the extracted transistor ramp | met |
+| logic_bench (10819 checks) | 0 failures | 0 | - | model and encoder RTL (Icarus) | met |
+| logic_reset | 0 unknown outputs | 0 | - | RTL, Yosys and routed kit gates (Icarus) | met |
+| setup_slack_slow / hold_slack_slow | >= 0 ns | 157.1 / 0.99 ns | Liberty ss, 1.60 V, 100 C | routed encoder (OpenROAD) | met |
+| setup_slack_fast / hold_slack_fast | >= 0 ns | 158.9 / 0.22 ns | Liberty ff, 1.95 V, -40 C | routed encoder (OpenROAD) | met |
 | route_violations | 0 | 0 | - | routed encoder (OpenROAD) | met |
 | first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.478 .. 0.551 LSB | tt, 20 / 5 uA (signoff runs this sampled row at tt only) | extracted | met |
 | iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted | met |
-| step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.9 ns) | extracted | missed (pending); 8 in the other 15 |
+| step_code_tt (project row; F1's row) | 8 | 8 | tt, 5 and 20 uA | extracted | met |
+| step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.8 ns) | extracted | missed (pending); 8 in the other 15 |
 | function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met |
-| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.74 % | ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 / -0.63 (tt), -0.26 (ss_cold, 5 uA, within) | extracted | missed (pending) |
-| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.69 % | ss_cold, 5 uA; 1.40 (tt, 5 uA), 1.27 (ss_cold, 20 uA), 1.11 (ff_hot, 5 uA), 0.93 / 0.74 (tt / ff_hot, 20 uA) | extracted | missed (pending) |
+| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.75 % | ff_hot, 5 uA; -2.54 (ff_hot, 20 uA), -1.62 (ss_cold, 20 uA), -1.13 / -0.62 (tt), -0.28 (ss_cold, 5 uA, within) | extracted | missed (pending) |
+| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.68 % | ss_cold, 5 uA; 1.41 (tt, 5 uA), 1.27 (ss_cold, 20 uA), 1.11 (ff_hot, 5 uA), 0.92 / 0.73 (tt / ff_hot, 20 uA) | extracted | missed (pending) |
 | logic_reset_register (project row) | 0 unknown bits | 0 | - | RTL and synthesised kit gates (Icarus) | met |
+| logic_reset_sync (project row, R26) | 0 failed checks | 0 of 60 | - | RTL, Yosys and routed kit gates (Icarus) | met |
+| flow_hold_buffers_on_t (project row, R26) | 0 | 0 (72 cells, 2 hold buffers, both on the synchroniser) | - | routed encoder (OpenROAD) | met |
+
+Against the run of revision 2 (commit c48d4eb, Yosys encoder, the decks' earlier step
+control), every figure moved by no more than: 0.004 LSB in any threshold, DNL, INL or first
+transition (the ramp's TMAX 20 -> 100 ns: 0.0037 LSB at most against a 5 ns reference, note
+27), about 0.03 % in gain_error and 0.02 % in gain_sigma (the same), 0.2 ns in the step's
+times (the routed encoder's clock tree and port buffers move the edge the flops see), 0.003
+LSB in model_agreement (its transistor ramp is the ramp deck), 0.003 mW in power (8.847 ->
+8.850 mW: the routed encoder's buffers); wake, anode, iref_pin and every code are unchanged.
+The flow's figures moved with the new constraints (R26).
 
 The encoder's timing at 125 C is not run: the kit has no 125 C Liberty for sky130_fd_sc_hd
 here, so the flow's slow corner is ss, 1.60 V, 100 C (doc/design_notes.md, note 26). The
@@ -107,16 +122,16 @@ is written. CODE reads the input from the third CLK edge after RST_N rises (the 
 synchroniser); RST_N low clears CODE at once.
 
 Datasheet figures without a row (the same run unless named; extracted array):
-- Step 4 -> 8 LSB, per corner (5 / 20 uA): lead 19.3 / 19.7 ns (tt), 44.8 / 35.7 ns
-  (ss_cold), -9.6 / 8.3 ns (ff_hot); input passes T_7 (t_cross) 49.3 / 31.3, 45.7 / 30.4,
-  55.9 / 32.8 ns; PB's lag (t_pb) 27.5 / 12.5, 21.3 / 9.9, 36.9 / 17.3 ns; X[7]'s rise 66 /
+- Step 4 -> 8 LSB, per corner (5 / 20 uA): lead 19.3 / 19.8 ns (tt), 44.8 / 35.7 ns
+  (ss_cold), -9.5 / 8.5 ns (ff_hot); input passes T_7 (t_cross) 49.2 / 31.2, 45.6 / 30.4,
+  55.8 / 32.7 ns; PB's lag (t_pb) 27.5 / 12.6, 21.4 / 9.9, 36.9 / 17.4 ns; X[7]'s rise 66 /
   24, 49 / 9, 83 / 33 ns; NB kick 0.77 / 0.90, 0.54 / 0.55, 1.63 / 2.18 mV; PB rebound 0 mV.
 - Falling step 8 -> 4 LSB with the same lead (R12, code_down): reads 5, not 4, at every
   corner and both I_REF (no row binds it; a keeper on the copies would cost about 11.5 mW).
   The staircase's 1 us falling levels read right except the fall into 0.25 LSB at ff_hot,
   5 uA (row function).
-- Wake from dark to 1 LSB (`signoff sim ... wake`, extracted array; 5 / 20 uA): 416 / 136 ns
-  (tt), 346 / 106 ns (ss_cold), 516 / 166 ns (ff_hot).
+- Wake from dark to 1 LSB (`make datasheet-wake`, extracted array, dietra_core alone, rerun
+  on this tree; 5 / 20 uA): 416 / 136 ns (tt), 346 / 106 ns (ss_cold), 516 / 166 ns (ff_hot).
 - Keepers' current at their trips (R18, keeper bench, schematic array; budget 0.1 %):
   keeper_pct_max 0.17 / 0.33 % (tt), 0.31 / 2.69 % (ss_cold), 0.18 / 0.23 % (ff_hot): over
   budget, and the gain error at ss_cold, 20 uA (note 23).
@@ -126,6 +141,10 @@ Datasheet figures without a row (the same run unless named; extracted array):
 - Crossings (R15, schematic, doc/crossings.md): every anode and first-transition figure
   within its row at ff / 1.62 V / 125 C, ss / 1.62 V / 125 C, ff / 1.98 V / -40 C and tt with
   passives high and low; the step at ff / 1.62 V / 125 C, 5 uA reads 7 (lead -2.1 ns).
+- The keeper, linearity and crossings figures above are from their own runs on commit c48d4eb
+  and were not rerun on this tree: the keeper deck, the model and its block runs did not
+  change; the crossings' step then ran with the Yosys encoder and the step deck's earlier
+  step control.
 - The drawn array: 332 x 333 um; 14.2 pF of extracted wiring; C[k] wiring 17.5 .. 28.3 fF.
 
 The review of the plan and what each run showed: doc/design_review.rst; design failures and

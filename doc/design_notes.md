@@ -291,11 +291,11 @@ written after the transient, run by `ngspice -b` on one thread, five or six at o
     tt, 5 uA, KLU, TMAX 50 ns, TRTOL 7, trapezoidal: T5 rose 9.5 ns before the edge at
     10.1 us and the register still latched code 5 (trapezoidal TRTOL 1 latched 6); so did
     T6 at 11.1 us (9.7 ns) and one more: 3 of 175 edges, none of them read by the bench (each
-    the first edge of a level), the fault of note 7. Cause: at the clock edge a long step lets
-    Newton settle the latch's loop back into its old state, and the local truncation error
-    of a state that did not move is small, so the step is accepted; TRTOL 1 shortens every
-    step, at 1.6 x the time (420 s against 259 s). Fix: Gear (BDF2) integration, which damps
-    the latch's regenerative mode instead of ringing on it, at TRTOL 7: 267 s, and the codes
+    the first edge of a level), the fault of note 7. Likely cause (not traced inside the
+    flop): at the clock edge a long step lets Newton settle the latch's loop back into its
+    old state, and the truncation error of a state that did not move is small, so the step is
+    accepted; TRTOL 1 shortens every step, at 1.6 x the time (420 s against 259 s). Fix: Gear
+    (BDF2) integration, the more strongly damped method, at TRTOL 7: 267 s, and the codes
     latched at all 175 edges equal those of trapezoidal TRTOL 1 but one, an edge at which
     the comparator switches within a few ns of the clock (see note 29). Taken for the
     staircase (function bench). The step bench, which reads one edge right after a race,
@@ -341,3 +341,9 @@ written after the transient, run by `ngspice -b` on one thread, five or six at o
     could not be found (ngspice: "fatal error", exit 0) printed none either, and passed. Fix:
     such a case passes only if the measurement also printed its refusal line ("... no
     figure is printed").
+33. **A fault aimed at a row that already misses catches nothing.** F1 (T7 and T8 crossed)
+    was first aimed at step_code, the step at every corner: in the clean-clone CI run of
+    commit fed4af6 signoff failed its faults check with "spec:step_code fails without the
+    fault too", since step_code reads 7 at ff_hot, 5 uA (pending). Fix: the project row
+    step_code_tt (the step at tt, both I_REF, as function_tt is the staircase's), met without
+    the fault; F1 reruns its two step runs and reads 7 at both I_REF.
