@@ -26,7 +26,9 @@ include mk/linearity.mk
 .PHONY: all netlists typical test signoff unit-tests clean
 all: typical
 
-netlists: xschem build/logic/dietra_encoder.spice build/logic/dietra_encoder_routed.spice array-check build/bench/dietra_core_keepers.spice layout
+# The encoder twice: Yosys's netlist (proven equal to the RTL; the reset test's gate view) and
+# the flow's routed netlist, whose SPICE the transistor benches simulate.
+netlists: xschem build/logic/dietra_encoder.json build/logic/dietra_encoder_routed.spice array-check build/bench/dietra_core_keepers.spice layout
 
 # Bench-only copy of the core with an ammeter in each keeper's drain (keeper bench, R18).
 build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem

@@ -12,6 +12,7 @@ Run from anywhere:  python3 flow/test_report.py [-v]    (exit 1 on any failure)
 import re
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -69,6 +70,10 @@ CASES_TABLE = {
     "netlist_no_t": ("corners_known.rpt", "metrics_known.json", "route_clean.txt", "drc_empty.rpt", "final_no_t.v", None, None),
 }
 ABSENT_OK = {"drc_absent.rpt", "corners_absent.rpt", "final_absent.v"}   # files that must not exist
+# garbled netlists made from the clean one at run time (source, [(text, replacement)]): the
+# module under another name; no port t (its flops fed from a net u instead)
+DERIVED = {"final_other_module.v": ("final_clean.v", [("module dietra_encoder (", "module dietra_other (")]),
+           "final_no_t.v": ("final_clean.v", [("\n input [14:0] t;", ""), (".D(t[", ".D(u[")])}
 # cases that fail today, with the reason: {name: reason} (none)
 EXPECTED_FAILURES = {}
 
@@ -78,6 +83,17 @@ class FlowReportTest(unittest.TestCase):
 
     def run_case(self, files, want, holds):
         paths = [CASES / f"logic_flow_{f}" for f in files]
+        tmp = tempfile.TemporaryDirectory()
+        self.addCleanup(tmp.cleanup)
+        for i, f in enumerate(files):
+            if f in DERIVED:
+                source, edits = DERIVED[f]
+                text = (CASES / f"logic_flow_{source}").read_text()
+                for old, new in edits:
+                    self.assertIn(old, text, f"{source}: no {old!r} to garble")
+                    text = text.replace(old, new)
+                paths[i] = Path(tmp.name, f"logic_flow_{f}")
+                paths[i].write_text(text)
         for path in paths:
             if path.name.removeprefix("logic_flow_") in ABSENT_OK:
                 self.assertFalse(path.exists(), f"{path} must not exist")

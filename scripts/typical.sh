@@ -17,7 +17,7 @@ for i in 5u 20u; do
     --out "$OUT/$i" > "$OUT/$i.log" 2>&1 &
   iref_of[$!]=$i
 done
-echo "typical: function bench at tt, I_REF 5 and 20 uA, both running (about 5 minutes on an idle machine)"
+echo "typical: function bench at tt, I_REF 5 and 20 uA, both running (about 7 minutes on an idle 8-core machine)"
 
 status=0
 while [ ${#iref_of[@]} -gt 0 ]; do
