@@ -6,7 +6,7 @@
 #                 cells, and the stock flow's routed netlist, which the benches simulate)
 #   make test     what CI runs: the measurement tests, then `signoff run` whole on both configurations
 #   make signoff  `signoff run` on signoff/dietra.toml and signoff/dietra_array.toml alone, at once
-#   make layout, layout-png, crossings, keeper, linearity, flow, datasheet: see README.md
+#   make layout, layout-png, crossings, keeper, fall, linearity, flow, datasheet: see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
@@ -30,16 +30,36 @@ all: typical
 # the flow's routed netlist, whose SPICE the transistor benches simulate.
 netlists: xschem build/logic/dietra_encoder.json build/logic/dietra_encoder_routed.spice array-check build/bench/dietra_core_keepers.spice layout
 
-# Bench-only copy of the core with an ammeter in each keeper's drain (keeper bench, R18).
+# Bench-only copy of the core with an ammeter in each keeper's and each high clamp's drain
+# (keeper bench, R18, R28).
 build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem
 	python3 scripts/probe_keepers.py $@
 
-# Each keeper's current at its trip, at the three corners and both I_REF (schematic, no row).
+# Each keeper's and each high clamp's current at its trip, the bias levels and K, H against both
+# cascodes' edges, at the three corners and both I_REF (schematic, no row).
 .PHONY: keeper
 keeper: netlists
 	@for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
 	  signoff sim signoff/dietra.toml keeper --corner $$c --at iref=$$i --samples 0 --out build/keeper/$${c}_$$i > build/keeper_$${c}_$$i.log 2>&1 & \
-	done; done; wait; grep -h '^keeper_pct_max' build/keeper/*/spec/keeper/*/run.log
+	done; done; wait; for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
+	  log=build/keeper/$${c}_$$i/spec/keeper/$${c}_iref_$$i/run.log; echo "== keeper $$c $$i"; \
+	  grep -hE '^(keeper_pct_max|clamp_lsb_max|xr_v|vk_v|vm_v|vh_v|k_min_v|h_max_v|sink_edge_v|copy_edge_v) = |no figure is printed|not printed' $$log \
+	    || echo "no figure: see build/keeper_$${c}_$$i.log"; \
+	done; done
+
+# Comparator 0's release on the fall 1 -> 0.25 LSB and Y[0]'s swing (R23), at the three corners
+# and both I_REF, all six at once (no row: a datasheet bench, outside CI). On the extracted
+# array; FALL_FLAGS=--schematic runs the schematic. One line a run.
+FALL_FLAGS ?=
+.PHONY: fall
+fall: netlists
+	@for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
+	  signoff sim signoff/dietra.toml fall --corner $$c --at iref=$$i --samples 0 $(FALL_FLAGS) --out build/fall/$${c}_$$i > build/fall_$${c}_$$i.log 2>&1 & \
+	done; done; wait; for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
+	  log=build/fall/$${c}_$$i/spec/fall/$${c}_iref_$$i/run.log; \
+	  line=$$(grep -hE '^(fall_ns|y0_swing_v) = |no figure is printed|not printed' $$log 2>/dev/null | tr -s ' \n' ' '); \
+	  echo "fall $$c $$i: $${line:-no figure: see build/fall_$${c}_$$i.log}"; \
+	done; done
 
 # The array's netlist is committed with its generator; this fails if they differ.
 .PHONY: array-check

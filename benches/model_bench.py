@@ -120,10 +120,10 @@ def fit_params(table, iref):
     i(VC<k>) = copy k - group k (current into the source). At zero input it is -S_k, group
     k's sink at INV1's trip level; its change from zero input is copy k's current alone.
       beta    = (S_1 - S_0) / I_REF: one unit's current over I_REF/2 (two units' difference,
-                so each group's fixed extra sink, the 0.1 LSB pedestal sink and the keeper's
+                so each group's fixed extra sink, the pedestal sink (P = 0.5 LSB) and the keeper's
                 share, cancels). Only groups 0 and 1 enter.
       s0      = S_0 / I_REF - beta / 2: the fixed extra sink of a group (LSB); the core feeds
-                the same 0.1 LSB pedestal into ANODE from an equal device, so s0 stands for it.
+                the same pedestal P into ANODE from an equal device, so s0 stands for it.
       alpha_j = mean_k copy_k(I_j) / I_j at the inputs I_j of ALPHA_LSB, tabulated against
                 the pin current I_j - s0 (the pedestal flows into the input block as well).
       dI_k    = s0 (1 - alpha(T_k)) + S_k (alpha(T_k) / alpha_k(T_k) - 1), S_k the model's

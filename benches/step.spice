@@ -9,9 +9,9 @@
 * NB = IREF between step and edge); dv_pb_mv (largest rebound of PB above its running
 * minimum between step and edge: the kick of copies entering triode, R1); t_pb_ns (PB's lag
 * behind the pin current: the time PB takes to reach 63 % of its move from the 4 LSB level to
-* the 8 LSB level, less the time the pin current takes to do the same, R17); x7_rise_ns (from
-* t_cross until X[7], the sink group's node under its cascode, has made 90 % of its rise from
-* its 4 LSB level to its level when INV1 of comparator 7 switches, R21).
+* the 8 LSB level, less the time the pin current takes to do the same, R17);
+* x7_swing_mv (X[7]'s largest excursion, max minus min, from the step's start to the edge at
+* 3.1 us: revision 3 holds the sink cascode saturated in both states, budget 10 mV).
 .include ../cells/dietra.spice
 .include sipm.spice
 .include pins.spice

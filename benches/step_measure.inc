@@ -4,8 +4,8 @@
 * vectors s_ph (photocurrent, LSB), s_iin (pin current), s_t7ref (T_7 as a current), s_mid7
 * (INV1 output of comparator 7), s_t4 .. s_t7, s_nb (NB), s_pb (PB), s_x7 (X[7]), s_c0 .. s_c3
 * (CODE bits) and s_vh (VDD/2). Prints code, code_down, t_cross_ns, dv_nb_mv, lead_ns,
-* t_pb_ns, t_vm_ns, x7_rise_ns, dv_pb_mv (see the deck's header); lead_ns, t_vm_ns and
-* x7_rise_ns only when the comparators they rest on switched.
+* t_pb_ns, t_vm_ns, x7_swing_mv, dv_pb_mv (see the deck's header); lead_ns and t_vm_ns only
+* when the comparators they rest on switched.
 let tedge = 3.1u
 * the step's start: where the photocurrent leaves 4 LSB
 meas tran tstep when s_ph=4.5 rise=1
@@ -17,7 +17,6 @@ let tr4 = -1
 let tr5 = -1
 let tr6 = -1
 let tr7 = -1
-let tx7 = -1
 meas tran tvm when s_mid7=s_vh fall=1 td=2.5u
 meas tran tr4 when s_t4=s_vh rise=1 td=2.5u
 meas tran tr5 when s_t5=s_vh rise=1 td=2.5u
@@ -62,21 +61,19 @@ meas tran tpb63 when s_pb=$&pb63 fall=1 td=2.9u
 meas tran tia63 when s_iin=$&ia63 rise=1 td=2.9u
 let t_pb_ns = (tpb63 - tia63) / 1n
 print t_pb_ns
-* X[7]: its level before the step and when INV1 of comparator 7 switches
+* INV1 of comparator 7 switches (C[7] reaches its trip level)
 if tvm > 0
   let t_vm_ns = (tvm - tstep) / 1n
   print t_vm_ns
-  meas tran x7a find s_x7 at=2.9u
-  meas tran x7b find s_x7 at=$&tvm
-  let x790 = x7a + 0.9 * (x7b - x7a)
-  meas tran tx7 when s_x7=$&x790 rise=1 td=2.9u
-  if tx7 > 0
-    let x7_rise_ns = (tx7 - tcross) / 1n
-    print x7_rise_ns
-  end
 else
-  echo "t_vm_ns and x7_rise_ns not printed: comparator 7 did not switch"
+  echo "t_vm_ns not printed: comparator 7 did not switch"
 end
+* X[7]'s largest excursion, max minus min, from the step's start to the retiming edge
+* (revision 3: the sink cascode stays saturated in both states, budget 10 mV)
+meas tran x7max max s_x7 from=$&tstep to=3.1u
+meas tran x7min min s_x7 from=$&tstep to=3.1u
+let x7_swing_mv = 1000 * (x7max - x7min)
+print x7_swing_mv
 let i0 = floor(tstep / 0.5n)
 * linearize makes a new plot on a 0.5 ns grid, in which the rest is computed
 linearize s_pb

@@ -12,16 +12,19 @@
 * input: MNI diode, MNM = 8 x MNI (PB is its drain); MPD, 8 copies wide, is in the array
 XIN ANODE PB VDD VSS dietra_input
 XAR PB IREF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 VDD VSS dietra_array
-* Input pedestal (R6): 0.1 LSB into ANODE keeps MNI, MNM and MPD conducting in the dark,
-* so PB never rests at VDD and the first threshold needs no wake-up. MNPD (the same
-* fifth-of-a-unit device as the array's 15 cancelling sinks XP[k]) sets it from NB;
-* MPPD/MPPM mirror it 1:1 into ANODE. Every group sinks the same 0.1 LSB, so the
-* thresholds stay at (k + 0.5) I_REF of the photocurrent.
-XMNPD PPD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* MPPD, MPPM: lvt (pfet_01v8's 1 V Vth leaves no headroom at 1.62 V), long for matching
-XMPPD PPD PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPPM ANODE PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two inverters per comparator: INV1 trips C[k] near 0.84 V, INV2 drives T[k]
+* Input pedestal (R6, R23): P = 0.5 LSB into ANODE keeps MNI, MNM and MPD conducting in
+* the dark and holds the input diode's pole at the lowest level (0.25 LSB + P, 5 uA) within
+* 130 ns (C(ANODE) about 9 pF x nUt / 3.75 uA, about 107 ns at 125 C), so the fall into the
+* lowest code is not starved. MNPD (one unit, the same device as the array's 15 cancelling
+* sinks XP[k]) sets it from NB; MPPD/MPPM mirror it 1:1 into ANODE. Every group sinks the
+* same P, so the thresholds stay at (k + 0.5) I_REF of the photocurrent.
+XMNPD PPD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MPPD, MPPM: lvt (pfet_01v8's 1 V Vth leaves no headroom at 1.62 V), long for matching,
+* 4 um wide so that 10 uA (P at 20 uA) leaves MPPM saturated with ANODE at 1.1 V, ss_cold
+XMPPD PPD PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPPM ANODE PPD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two inverters per comparator: INV1 trips C[k] at VM (0.71 .. 0.83 V over the corners; the
+* array's INV1 replica sets K and H from the same VM), INV2 drives T[k]
 XG0 C0 T0 VDD VSS dietra_gain
 XG1 C1 T1 VDD VSS dietra_gain
 XG2 C2 T2 VDD VSS dietra_gain

@@ -13,14 +13,16 @@
 #                     each site turned 90 degrees (fingers along x) to keep the rows short
 #   Y channel         one met2 track per copy drain net Y0..Y14 and PD
 #   cascode rows      15 copy cascodes (one per slot), MPD's 8 cascodes above (nwell)
-#   sink slots        per group k: MC[k] over MK[k] (two rows) over XP[k]; C[k] is the short met2 wire
-#                     from MC[k]'s drains up to its cascode's, the same length for every k
+#   sink slots        per group k (revision 3), bottom to top: XP[k], MC[k], MK[k] (two
+#                     rows), the clamp band (MH[k] in its own n-well on C[k], ML[k]); C[k]
+#                     is one met2 wire from MC[k]'s drains up to its cascode's, the same
+#                     length for every k, that the keeper's and the clamp's source bars cross
 #   strap band        one met1 strap per unit drain net (X0..X14, XM, PBI, VCP)
 #   unit array        18 x 18 sites: 16 x 16 core (map below) in a ring of dummies;
 #                     MIM capacitors (met3/met4) over it; to its right the bias rows and
 #                     the capacitors that do not fit over the array
 #   net columns       met3 columns at the right edge join each net's lines (VDD, VSS,
-#                     IREF, VC, VK, VCP, PB, PBI, XM, XR, YR)
+#                     IREF, VC, VK, VH, VL, VM, VCP, PB, PBI, XM, XR)
 # Layers: devices and short wires on li/met1, tracks on met2, rises on met3, copy drain
 # drops on met4; over the unit array met3/met4 belong to the MIM capacitors.
 # Supplies: a met3 VSS sheet over the unit array (under the MIMs' bottom plates, which it
@@ -29,8 +31,9 @@
 # copy source strip; the keepers' drains on a met4 line.
 
 # ----------------------------------------------------------------------------------------
-# TABLE (revision 2). W is the total width, as in the netlist; F the drawn finger width.
+# TABLE (revision 3). W is the total width, as in the netlist; F the drawn finger width.
 # ----------------------------------------------------------------------------------------
+proc dget {d k} {return [dict get $d $k]}
 # unit: half-LSB sink, W/L 8/5 (revision 2: 4 x the first cut's area, R19)
 set UNIT    {model nfet_01v8     w 8   l 5   nf 1}
 # copy and MPD finger: lvt for headroom, WL 600 um2 for sigma(dI/I) <= 0.45 %
@@ -39,36 +42,61 @@ set COPY    {model pfet_01v8_lvt w 200 l 3   nf 10}
 # sit at one Vsd (R14); 10 um fingers
 set CASC    {model pfet_01v8_lvt w 120 l 1   nf 12}
 # group cascode MC[k] (lvt: VC under VDD at ss_cold) and keeper MK[k]: F um of width per
-# unit of group current, so every group's X[k] and MNR's XM sit at one level; drawn as
-# 2k+1 fingers of F (netgen merges them into the netlist's single device)
-set MC_F    {model nfet_01v8_lvt f 2 l 0.5}
-set MK_F    {model nfet_01v8 f 5 l 1}
-# pedestal sink XP[k]: a fifth of a unit (0.1 LSB), same L as the unit
-set XP      {model nfet_01v8 w 1.6 l 5 nf 1}
+# unit of group current, the pedestal unit included (2k+1+extra fingers of F, extra = 1),
+# so every group's X[k] and MNR's XM sit at one level and every keeper at one density;
+# netgen merges the fingers into the netlist's single device. MK[k] (source on C[k],
+# revision 3, R22) is drawn in two rows of half its fingers each, so the slots stay narrow.
+set MC_F    {model nfet_01v8_lvt f 2 l 0.5 extra 1}
+set MK_F    {model nfet_01v8     f 4 l 1   extra 1}
+# pedestal sink XP[k]: one unit (0.5 LSB, R23), the unit's own W and L
+set XP      {model nfet_01v8 w 8 l 5 nf 1}
+# high clamp MH[k] (R23): lvt PMOS, source and bulk on C[k] (its own n-well, tapped to
+# C[k]), gate VH, drain L[k]; its limit source ML[k] (gate VL, source VSS). The same for
+# every k; their W may still move by 2x while the circuit is tuned: placement follows.
+set MH      {model pfet_01v8_lvt w 20 l 2   nf 2}
+set ML      {model nfet_01v8     w 3  l 1.5 nf 1}
 set NGROUPS 15
 set MCR_UNITS 2
-# bias devices: name model W L nf  S G D. MCR: MNR's cascode, 2 fingers of MC's; MCD/MXD set
-# VC, MKD/MYD set VK, MBP mirrors the two bias units into MBP2 (VC) and MBP3 (VK); MVP is
-# the copy-cascode bias diode on VCP, fed by the third bias unit
-set BIAS_N {
-  {MCR nfet_01v8_lvt 4   0.5 2  XM  VC  IREF}
-  {MCD nfet_01v8_lvt 2   0.5 1  XR  VC  VC}
-  {MXD nfet_01v8     4   0.5 1  VSS XR  XR}
-  {MKD nfet_01v8     0.5 1   1  YR  VK  VK}
-  {MYD nfet_01v8     100 1   10 VSS YR  YR}
-}
+# longest drawn finger of the clamp and the bias devices: a wider device is drawn with more
+# fingers than the netlist's nf (netgen merges them), so the rows keep their height when a
+# size is doubled
+set FMAX 10
+# bias devices: name model W L nf  S G D. MCR: MNR's cascode, MCR_UNITS fingers of MC's,
+# MCD one (both follow MC_F). X level:
+# MXF (wide lvt follower from NB, weak inversion) over MXS sets XR; MCD stacks VC on it.
+# MRN/MRP: the INV1 replica (VM), drawn one above the other (the first of each row, N row
+# top-aligned). MKD sets VK = VM + Vgs; MHD (own n-well on VM, BIAS_W) sets VH = VM - Vsg,
+# sunk by MHS from NB; MLD is the limit line's diode, fed by MBP4. MBP mirrors the two bias
+# units into MBP2 (VC), MBP3 (VK) and MBP4 (VL); MVP is the copy-cascode bias diode on VCP,
+# fed by the third bias unit.
+set BIAS_N [subst {
+  {MRN nfet_01v8     2    0.15 1  VSS VM   VM}
+  {MCR nfet_01v8_lvt [expr {$MCR_UNITS*[dget $MC_F f]}] [dget $MC_F l] $MCR_UNITS XM VC IREF}
+  {MCD nfet_01v8_lvt [dget $MC_F f] [dget $MC_F l] 1 XR VC VC}
+  {MXF nfet_01v8_lvt 40   1    4  XR  IREF VDD}
+  {MXS nfet_01v8     16   5    1  VSS IREF XR}
+  {MKD nfet_01v8     160  1    16 VM  VK   VK}
+  {MHS nfet_01v8     0.42 13   1  VSS IREF VH}
+  {MLD nfet_01v8     2    1.5  1  VSS VL   VL}
+}]
 set BIAS_P {
-  {MBP  pfet_01v8_lvt 8   2 1  VDD PBI PBI}
-  {MBP2 pfet_01v8_lvt 4   2 1  VDD PBI VC}
-  {MBP3 pfet_01v8_lvt 0.8 4 1  VDD PBI VK}
-  {MVP  pfet_01v8_lvt 1   2 1  VDD VCP VCP}
+  {MRP  pfet_01v8     1    0.15 1  VDD VM  VM}
+  {MBP  pfet_01v8_lvt 8    2    1  VDD PBI PBI}
+  {MBP2 pfet_01v8_lvt 4    2    1  VDD PBI VC}
+  {MBP3 pfet_01v8_lvt 0.42 20   1  VDD PBI VK}
+  {MBP4 pfet_01v8_lvt 4    2    1  VDD PBI VL}
+  {MVP  pfet_01v8_lvt 1    2    1  VDD VCP VCP}
+}
+# PMOS whose bulk is its source, not VDD: a row of its own n-well, tapped to that source
+set BIAS_W {
+  {MHD  pfet_01v8_lvt 40   2    4  VM  VH  VH}
 }
 # bias-line MIM capacitors (top plate net, w, l); bottom plates on VSS; 8 x 5 pF on NB,
-# 5 pF on VC, 2.5 pF on VK and VCP
+# 5 pF on VC, 2.5 pF on VK, VH and VCP
 set MIMS {
   {CNB0 IREF 50 50} {CNB1 IREF 50 50} {CNB2 IREF 50 50} {CNB3 IREF 50 50}
   {CNB4 IREF 50 50} {CNB5 IREF 50 50} {CNB6 IREF 50 50} {CNB7 IREF 50 50}
-  {CVC VC 50 50} {CVK VK 35 35} {CVCP VCP 35 35}
+  {CVC VC 50 50} {CVK VK 35 35} {CVH VH 35 35} {CVCP VCP 35 35}
 }
 # unit map, core 16 x 16, top row first. 0-9, a-e: group 0..14 (drain X[k]);
 # M: MNR (XM), P: bias units on PBI, V: bias unit on VCP, '.': dummy. Every group is
@@ -157,19 +185,27 @@ proc mkdev {key model wf l nf} {
     set DEV($key,cell) $g
     set DEV($key,nf) $nf
 }
-proc dget {d k} {return [dict get $d $k]}
 mkdev unit [dget $UNIT model] [dget $UNIT w] [dget $UNIT l] 1
 mkdev copy [dget $COPY model] [expr {[dget $COPY w]/[dget $COPY nf]}] [dget $COPY l] [dget $COPY nf]
 mkdev casc [dget $CASC model] [expr {[dget $CASC w]/[dget $CASC nf]}] [dget $CASC l] [dget $CASC nf]
 mkdev xp   [dget $XP model] [dget $XP w] [dget $XP l] 1
+proc nfdrawn {w nf} {global FMAX; return [expr {max($nf, int(ceil($w/double($FMAX) - 1e-9)))}]}
+set nfh [nfdrawn [dget $MH w] [dget $MH nf]]
+mkdev mh   [dget $MH model] [expr {double([dget $MH w])/$nfh}] [dget $MH l] $nfh
+# ML is drawn with one finger (drain strip to the L bar, source strip to the tap rail)
+if {[dget $ML nf] != 1 || [dget $ML w] > $FMAX} {error "ML: drawn as one finger of at most $FMAX um"}
+mkdev ml   [dget $ML model] [dget $ML w] [dget $ML l] 1
 for {set k 0} {$k < $NGROUPS} {incr k} {
-    mkdev mc$k [dget $MC_F model] [dget $MC_F f] [dget $MC_F l] [expr {2*$k+1}]
-    # MK[k] in two rows of fingers (k+1 below, k above), so the slots stay narrow
-    mkdev mka$k [dget $MK_F model] [dget $MK_F f] [dget $MK_F l] [expr {$k+1}]
-    if {$k > 0} {mkdev mkb$k [dget $MK_F model] [dget $MK_F f] [dget $MK_F l] $k}
+    mkdev mc$k [dget $MC_F model] [dget $MC_F f] [dget $MC_F l] [expr {2*$k+1+[dget $MC_F extra]}]
+    # MK[k] in two rows of fingers (the larger half below), so the slots stay narrow
+    set nk [expr {2*$k+1+[dget $MK_F extra]}]
+    set NKA($k) [expr {($nk+1)/2}]; set NKB($k) [expr {$nk - $NKA($k)}]
+    mkdev mka$k [dget $MK_F model] [dget $MK_F f] [dget $MK_F l] $NKA($k)
+    if {$NKB($k) > 0} {mkdev mkb$k [dget $MK_F model] [dget $MK_F f] [dget $MK_F l] $NKB($k)}
 }
-foreach d [concat $BIAS_N $BIAS_P] {
+foreach d [concat $BIAS_N $BIAS_P $BIAS_W] {
     lassign $d name model w l nf
+    set nf [nfdrawn $w $nf]
     mkdev $name $model [expr {double($w)/$nf}] $l $nf
 }
 foreach c $MIMS {
@@ -274,10 +310,12 @@ proc downbar {strips y {x1 ""} {x2 ""}} {
     hline metal1 $xa $xb $y 0.3
     return [list $xa $xb]
 }
-# up: via1 near the top of each strip, joined by a met2 bar; returns {xa xb y}
-proc upbar {strips {x1 ""} {x2 ""}} {
+# up: via1 near the top of each strip (or at height at), joined by a met2 bar; returns
+# {xa xb y}
+proc upbar {strips {x1 ""} {x2 ""} {at ""}} {
     set xa 1e9; set xb -1e9; set y 1e9
     foreach s $strips {set y [expr {min($y, [lindex $s 2] - .4)}]}
+    if {$at ne ""} {set y $at}
     foreach s $strips {
         lassign $s xc yl yh
         v1 $xc $y
@@ -290,7 +328,7 @@ proc upbar {strips {x1 ""} {x2 ""}} {
 }
 
 # net columns at the right edge: every net's horizontal lines run to its column (met3)
-set NETCOLS {VSS VDD IREF VC VK VCP PB PBI XM XR YR}
+set NETCOLS {VSS VDD IREF VC VK VH VL VM VCP PB PBI XM XR}
 array set NETSPAN {}
 proc tocol {net y layer xfrom} {
     # a horizontal line of net at height y on layer (1 = met1, 2 = met2) runs from xfrom
@@ -446,25 +484,37 @@ for {set i 0} {$i < $NS} {incr i} {
 }
 
 # ----------------------------------------------------------------------------------------
-# sink slots: per group k, XP[k] at the bottom, MK[k], MC[k] (left-aligned at the slot)
+# sink slots (revision 3), per group k, bottom to top: XP[k] and MC[k] on X[k]; the keeper
+# MK[k] in two rows; the clamp band (MH[k] in its own n-well on C[k], ML[k] beside it); the
+# copy cascode. C[k] is one vertical met2 wire from MC[k]'s drain bar to the cascode's,
+# the same length for every k, and every C[k] device (MK's sources, MH's sources and well
+# tap) joins it on a met2 bar that crosses it: only C[k] swings, so its wiring is kept to
+# that wire and the devices' own bars. X[k] stays below MC[k] (a short met3 rise).
 # ----------------------------------------------------------------------------------------
 proc bbw {key} {global DEV; lassign $DEV($key,bb) a b c d; return [expr {$c-$a}]}
 proc bbh {key} {global DEV; lassign $DEV($key,bb) a b c d; return [expr {$d-$b}]}
-set YK [expr {$SBTOP + 1.5}]
-set YI [expr {$YK + 0.9 + [bbh xp] + 0.4}]
-set YV [expr {$YI + 0.7}]
-set YMK [expr {$YV + 0.75}]
 set HMK 0; for {set k 0} {$k < $NGROUPS} {incr k} {set HMK [expr {max($HMK,[bbh mka$k])}]}
 set HMC 0; for {set k 0} {$k < $NGROUPS} {incr k} {set HMC [expr {max($HMC,[bbh mc$k])}]}
+set HMH [expr {max([bbh mh],[bbh ml])}]
+set YK [expr {$SBTOP + 1.5}]           ;# VSS tap rail (XP's source)
+set YXP [expr {$YK + 0.9}]
+set YI [expr {$YXP + [bbh xp] + 0.4}]  ;# IREF line (XP's gate)
+set YMB [expr {$YI + 0.7}]             ;# MC's source bar (X)
+set YMC [expr {$YMB + 0.6}]
+set YVC [expr {$YMC + $HMC + 0.4}]     ;# VC line
+set YPT2 [expr {$YVC + 0.75}]          ;# tap rail (latch-up: every ndiff within 15 um of a tap)
+set YV [expr {$YPT2 + 0.8}]            ;# VDD line: keeper drains, lower row
+set YMK [expr {$YV + 0.75}]
 set YVK [expr {$YMK + $HMK + 0.4}]
-set YV2 [expr {$YVK + 0.7}]
+set YV2 [expr {$YVK + 0.7}]            ;# VDD line, upper row
 set YMK2 [expr {$YV2 + 0.75}]
 set YVK2 [expr {$YMK2 + $HMK + 0.4}]
-set YPT2 [expr {$YVK2 + 0.75}]
-set YMB [expr {$YPT2 + 0.75}]
-set YMC [expr {$YMB + 0.6}]
-set YVC [expr {$YMC + $HMC + 0.4}]
-set YKTOP [expr {$YVC + 0.15}]
+set YPT3 [expr {$YVK2 + 0.75}]         ;# tap rail: ML's source, the upper keeper row's tap
+set YL [expr {$YPT3 + 0.75}]           ;# L[k] bars (met1)
+set YMH [expr {$YL + 0.6}]
+set YVH [expr {$YMH + $HMH + 0.4}]     ;# VH line (clamp gates)
+set YVL [expr {$YVH + 0.7}]            ;# VL line (limit gates, met2 over VH)
+set YKTOP [expr {$YVL + 0.15}]
 # free x for a via stack in the strap band (away from the unit tracks)
 proc freex {x} {
     global PX UW TRACKS PITCH_TR
@@ -480,53 +530,93 @@ array set MCD {}
 set SLOTMID {}
 for {set k 0} {$k < $NGROUPS} {incr k} {
     set n X$k
-    set w [expr {max([bbw xp],[bbw mka$k],[bbw mc$k],[bbw casc])}]
     set SLOTX($k) $x0
     # XP[k]: left strip drain (X), right strip source (VSS rail)
-    set dxp [place xp $x0 [expr {$YK+0.9}]]
+    set dxp [place xp $x0 $YXP]
     lassign [dict get $dxp s] s0 s1
     lassign $s1 xs ysl
     rect metal1 [expr {$xs-.115}] [expr {$YK+.3}] [expr {$xs+.115}] [expr {$ysl+.1}]
     lassign [upbar [list $s0]] a b yxp
+    set xs0 [lindex $s0 0]
     lassign [dict get $dxp g] gx1 gx2 gy1 gy2
     set xm [expr {($gx1+$gx2)/2.}]
     rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $YI
-    # MK[k], two rows: odd strips drain (VDD line below), even strips source (X, met2 bar),
-    # gate to the VK line above
-    set ymks {}
-    foreach key [list mka$k mkb$k] yd [list $YMK $YMK2] yvd [list $YV $YV2] yvk [list $YVK $YVK2] {
-        if {![info exists DEV($key,cell)]} continue
-        set dmk [place $key $x0 $yd]
-        downbar [pick $dmk 1] $yvd
-        lassign [upbar [pick $dmk 0]] a b ymk
-        lappend ymks $ymk
-        gatebar $dmk
-        lassign [dict get $dmk g] gx1 gx2 gy1 gy2
-        set xm [expr {($gx1+$gx2)/2.}]
-        rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $yvk
-        if {$key eq "mka$k"} {set xs0 [lindex [lindex [dict get $dmk s] 0] 0]}
-    }
-    # MC[k]: even strips source (X, met1 bar below), odd strips drain (C, met2 bar), gate VC
+    # MC[k]: even strips source (X, met1 bar below, out to the X rise), odd strips drain
+    # (C, met2 bar), gate VC
     set dmc [place mc$k $x0 $YMC]
-    downbar [pick $dmc 0] $YMB
+    downbar [pick $dmc 0] $YMB [expr {$xs0-.3}]
     lassign [upbar [pick $dmc 1]] a b ymc
     gatebar $dmc
     lassign [dict get $dmc g] gx1 gx2 gy1 gy2
     set xm [expr {($gx1+$gx2)/2.}]
     rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $YVC
-    # C[k] leaves from the middle drain strip
+    # C[k] rises from MC's middle drain strip
     set dst [pick $dmc 1]
-    set MCD($k) [list [lindex [lindex $dst [expr {[llength $dst]/2}]] 0] $ymc]
-    # X rise (met3) on strip 0 from the strap band, with stacks at each X bar
+    set xcd [lindex [lindex $dst [expr {[llength $dst]/2}]] 0]
+    set MCD($k) [list $xcd $ymc]
+    set xright [lindex [dict get $dmc bb] 2]
+    # MK[k], two rows: odd strips drain (VDD line below), even strips source (C: a met2 bar
+    # across the C wire), gate to the VK line above
+    foreach key [list mka$k mkb$k] yd [list $YMK $YMK2] yvd [list $YV $YV2] yvk [list $YVK $YVK2] {
+        if {![info exists DEV($key,cell)]} continue
+        set dmk [place $key $x0 $yd]
+        downbar [pick $dmk 1] $yvd
+        # the bar at mid-finger, away from the gate bar (less C[k]-VK coupling)
+        set s0 [lindex [dict get $dmk s] 0]
+        upbar [pick $dmk 0] [expr {$xcd-.15}] [expr {$xcd+.15}] [expr {([lindex $s0 1]+[lindex $s0 2])/2.}]
+        gatebar $dmk
+        lassign [dict get $dmk g] gx1 gx2 gy1 gy2
+        set xm [expr {($gx1+$gx2)/2.}]
+        rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $yvk
+        set xright [expr {max($xright,[lindex [dict get $dmk bb] 2])}]
+    }
+    # clamp band: MH[k] centred on the C wire (or at the slot's left, its well tap left of
+    # it), ML[k] to its right. MH: outer strips source (C, met2 bar across the C wire, and
+    # the well tap), middle strip drain (L, met1 bar below to ML's left strip); ML: right
+    # strip source (tap rail below), gate over VH to VL by a met2 jumper.
+    set xmh [expr {max($x0 + 1.0, $xcd - [bbw mh]/2.)}]
+    set dmh [place mh $xmh $YMH]
+    lassign [dict get $dmh bb] hx1 hy1 hx2 hy2
+    set xtap [expr {$hx1 - 0.5}]
+    set ya [expr {$hy1 + 0.3}]; set yb [expr {$hy2 - 0.3}]
+    rect nsubdiff [expr {$xtap-.25}] $ya [expr {$xtap+.25}] $yb
+    rect nsubdiffcont [expr {$xtap-.085}] [expr {$ya+.2}] [expr {$xtap+.085}] [expr {$yb-.2}]
+    rect locali [expr {$xtap-.17}] [expr {$ya+.12}] [expr {$xtap+.17}] [expr {$yb-.12}]
+    rect viali [expr {$xtap-.085}] [expr {$ya+.3}] [expr {$xtap+.085}] [expr {$yb-.3}]
+    rect metal1 [expr {$xtap-.15}] [expr {$ya+.2}] [expr {$xtap+.15}] [expr {$yb-.2}]
+    rect nwell [expr {$xtap-.45}] $hy1 $hx2 $hy2
+    set hs [pick $dmh 0]
+    lassign [upbar $hs [expr {min($xtap,$xcd)-.15}] [expr {$xcd+.15}]] a b yhu
+    v1 $xtap $yhu
+    set dml [place ml [expr {$hx2 + 1.0}] $YMH]
+    lassign [dict get $dml s] m0 m1
+    downbar [concat [pick $dmh 1] [list $m0]] $YL
+    lassign $m1 xs ysl
+    rect metal1 [expr {$xs-.115}] [expr {$YPT3+.3}] [expr {$xs+.115}] [expr {$ysl+.1}]
+    gatebar $dmh
+    lassign [dict get $dmh g] gx1 gx2 gy1 gy2
+    set xm [expr {($gx1+$gx2)/2.}]
+    rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $YVH
+    set yg [gatebar $dml]
+    lassign [dict get $dml g] gx1 gx2 gy1 gy2
+    set xm [expr {($gx1+$gx2)/2.}]
+    v1 $xm $yg
+    vline metal2 $xm $yg $YVL 0.3
+    v1 $xm $YVL
+    set xright [expr {max($xright,[lindex [dict get $dml bb] 2])}]
+    # X rise (met3) on XP's drain strip from the strap band to MC's source bar
     set xf [freex $xs0]
     stack $xf $STRAPY($n) 1 3
     strapuse $n $xf
     if {$xf != $xs0} {rect metal3 [expr {$xs0-.25}] [expr {$STRAPY($n)-.25}] [expr {$xf+.25}] [expr {$STRAPY($n)+.25}]}
     vline metal3 $xs0 [expr {$STRAPY($n)-.2}] [expr {$YMB+.2}] 0.4
     v2 $xs0 $yxp
-    foreach ymk $ymks {v2 $xs0 $ymk}
     stack $xs0 $YMB 1 3
-    lappend SLOTMID [expr {$x0 + $w/2. + 0.8}]
+    set w [expr {max([bbw xp],[bbw casc],$xright - $x0)}]
+    # the keepers' VDD stacks (met1 to met4): mid-slot, clear of the C wire
+    set xst [expr {$x0 + $w/2. + 0.8}]
+    if {abs($xst - $xcd) < 1.2} {set xst [expr {$xcd + 1.2}]}
+    lappend SLOTMID $xst
     set x0 [expr {$x0 + $w + 1.5}]
 }
 set XKEND $x0
@@ -550,13 +640,15 @@ set WC [bbw casc]
 set HC [bbh casc]
 array set CRISE {}
 set RISES {}
-set YCD [expr {$YC - 0.1}]
+set YCD [expr {$YC - 0.25}]   ;# the C via clear of the cascode's source strips
 set RX1 {}
 for {set k 0} {$k < $NGROUPS} {incr k} {
     lassign $MCD($k) xcd ymc
     set d [place casc $SLOTX($k) $YC]
     set CS($k) $d
-    downbar [pick $d 1] $YCD [expr {$xcd-.2}] [expr {$xcd+.2}]
+    lassign [downbar [pick $d 1] $YCD [expr {$xcd-.2}] [expr {$xcd+.2}]] xa xb
+    # the bar as tall as the via's pad, so no notch is left between pad and strips
+    hline metal1 $xa $xb $YCD 0.4
     v1 $xcd $YCD
     vline metal2 $xcd $ymc $YCD 0.3
     lab C$k metal2 $xcd [expr {($ymc+$YCD)/2.}]
@@ -772,11 +864,13 @@ tocol VDD $YNT 1 $XCEND
 rect nwell [expr {min($xv1,$XP0)-1.0}] $YCWELL [expr {max($XCEND,$XPEND)+0.5}] $YPTOP
 
 # ----------------------------------------------------------------------------------------
-# bias rows, right of the unit array: NMOS row, PMOS row (nwell). Each device: sources
+# bias rows, right of the unit array: NMOS row (top-aligned, so MRN sits just under MRP),
+# PMOS row (nwell on VDD), and the row of MHD in its own n-well on VM. Each device: sources
 # (even strips) down to a band of met1 tracks below, gate and drain (odd strips) up to a
-# band above; every track runs on to its net column.
+# band above; every track runs on to its net column. wellnet: the net whose source track
+# is the row's tap rail (VSS for NMOS, the n-well's net for PMOS).
 # ----------------------------------------------------------------------------------------
-proc biasrow {devs x0 y0 kind} {
+proc biasrow {devs x0 y0 kind {align bottom} {wellnet ""}} {
     global DEV
     set snets {}; set tnets {}
     foreach d $devs {
@@ -790,19 +884,23 @@ proc biasrow {devs x0 y0 kind} {
     array set TY {}
     foreach n $snets {set SY($n) $yb; set yb [expr {$yb + 0.9}]}
     set ydev [expr {$yb + 0.6}]
-    set hmax 0; set x $x0
+    set hmax 0
+    foreach d $devs {set hmax [expr {max($hmax,[bbh [lindex $d 0]])}]}
+    set x $x0
     set places {}
     foreach d $devs {
         lassign $d name
-        lappend places [place $name $x $ydev]
-        set hmax [expr {max($hmax,[bbh $name])}]
+        set yd $ydev
+        if {$align eq "top"} {set yd [expr {$ydev + $hmax - [bbh $name]}]}
+        lappend places [place $name $x $yd]
         set x [expr {$x + [bbw $name] + 2.5}]
     }
     set xend $x
     set yt [expr {$ydev + $hmax + 0.6}]
     foreach n $tnets {set TY($n) $yt; set yt [expr {$yt + 0.6}]}
     foreach n $snets {
-        if {($n eq "VSS" && $kind eq "n") || ($n eq "VDD" && $kind eq "p")} {
+        if {$wellnet eq ""} {set wellnet [expr {$kind eq "n" ? "VSS" : "VDD"}]}
+        if {$n eq $wellnet} {
             taprail [expr {$kind eq "n" ? "p" : "n"}] [expr {$x0-1.0}] $xend $SY($n)
         } else {
             hline metal1 [expr {$x0-1.0}] $xend $SY($n) 0.3
@@ -814,7 +912,7 @@ proc biasrow {devs x0 y0 kind} {
         lassign $d name model w l nf S G D
         lassign [dict get $pl bb] bx1 by1 bx2 by2
         # sources
-        set ydb [expr {$ydev - 0.3}]
+        set ydb [expr {$by1 - 0.3}]
         lassign [downbar [pick $pl 0] $ydb [expr {$bx1-.6}]] xa xb
         v1 [expr {$bx1-.45}] $ydb
         vline metal2 [expr {$bx1-.45}] [expr {$SY($S)-.18}] $ydb 0.3
@@ -830,13 +928,24 @@ proc biasrow {devs x0 y0 kind} {
         vline metal2 $xdv $yu [expr {$TY($D)+.18}] 0.3
         v1 $xdv $TY($D)
     }
+    if {$kind eq "n"} {
+        # a second substrate tap above the top band (latch-up: the tall row's upper diff)
+        set yt [expr {$yt + 0.3}]
+        taprail p [expr {$x0-1.0}] $xend $yt
+        tocol VSS $yt 1 $xend
+        set yt [expr {$yt + 0.6}]
+    }
     return [list $xend [expr {$yt + 0.3}]]
 }
 set XB0 [expr {$AW + 4.0}]
-lassign [biasrow $BIAS_N $XB0 1.0 n] xe1 yn
+lassign [biasrow $BIAS_N $XB0 1.0 n top] xe1 yn
 lassign [biasrow $BIAS_P $XB0 [expr {$yn + 2.0}] p] xe2 yp
 rect nwell [expr {$XB0-1.8}] [expr {$yn + 2.0 + 0.1}] [expr {max($xe1,$xe2)+0.5}] [expr {$yp + 0.2}]
-set XBEND [expr {max($xe1,$xe2)}]
+# MHD's row: its n-well on VM (its source), 1.8 um clear of the VDD well
+set ypw [expr {$yp + 2.0}]
+lassign [biasrow $BIAS_W $XB0 $ypw p bottom [lindex [lindex $BIAS_W 0] 5]] xe3 yp
+rect nwell [expr {$XB0-1.8}] [expr {$ypw + 0.1}] [expr {$xe3+0.5}] [expr {$yp + 0.2}]
+set XBEND [expr {max($xe1,$xe2,$xe3)}]
 
 # ----------------------------------------------------------------------------------------
 # MIM capacitors over the unit array: bottom plates on one met3 sheet (VSS), top plates
@@ -846,16 +955,27 @@ set XBEND [expr {max($xe1,$xe2)}]
 # leftmost in every shelf (their top plates leave to the left, the others' to the right);
 # what does not fit over the array goes over the bias rows to its right. 4 um apart
 # (capm spacing 0.84 um; the gap above each shelf carries its top-plate lines on met4).
-proc shelves {caps x1 y1 x2 y2} {
-    # returns {placed rest}; placed = {name x y}
+proc shelves {caps x1 y1 x2 y2 {maxn 99} {avoid {}}} {
+    # returns {placed rest}; placed = {name x y}. At most maxn capacitors a shelf; no
+    # capacitor within 1.5 um of a y in avoid (other capacitors' top-plate lines)
     set placed {}; set rest {}
-    set x $x1; set y $y1; set h 0
+    set x $x1; set y $y1; set h 0; set nin 0
     foreach c $caps {
         lassign $c name net w l
-        if {$x + $w + 1.5 > $x2} {set x $x1; set y [expr {$y + $h + 4}]; set h 0}
+        if {$x + $w + 1.5 > $x2 || $nin >= $maxn} {set x $x1; set y [expr {$y + $h + 4}]; set h 0; set nin 0}
+        set hit 1
+        while {$hit} {
+            set hit 0
+            foreach ay $avoid {
+                if {$ay > $y - 1.5 && $ay < $y + $l + 1.5} {
+                    if {$nin > 0} {set x $x1; set h 0; set nin 0}
+                    set y [expr {$ay + 1.5}]; set hit 1
+                }
+            }
+        }
         if {$y + $l + 3 > $y2 || $x + $w + 1.5 > $x2} {lappend rest $c; continue}
         lappend placed [list $name $x $y]
-        set x [expr {$x + $w + 4}]; set h [expr {max($h,$l)}]
+        set x [expr {$x + $w + 4}]; set h [expr {max($h,$l)}]; incr nin
     }
     return [list $placed $rest]
 }
@@ -863,7 +983,17 @@ set nbcaps {}; set othcaps {}
 foreach c $MIMS {if {[lindex $c 1] eq "IREF"} {lappend nbcaps $c} else {lappend othcaps $c}}
 lassign [shelves [concat $nbcaps $othcaps] 3.0 3.0 [expr {$AW - 1.0}] [expr {$AH - 1.0}]] MIMPOS rest
 foreach c $rest {if {[lindex $c 1] eq "IREF"} {error "the NB capacitors do not fit over the unit array"}}
-lassign [shelves $rest [expr {$AW + 4.0}] [expr {$yp + 4.0}] [expr {$XKEND - 2.0}] [expr {$AH - 1.0}]] more rest2
+# the rest over the bias rows, two a shelf (one top-plate line leaves above, one below),
+# clear of the lines that leave the capacitors over the array to the right
+set avoid {}
+foreach pp $MIMPOS {
+    lassign $pp name mx my
+    foreach c $MIMS {
+        lassign $c cn net w l
+        if {$cn eq $name && $net ne "IREF"} {lappend avoid [expr {$my - 1.0}] [expr {$my + $l + 1.0}]}
+    }
+}
+lassign [shelves $rest [expr {$AW + 4.0}] [expr {$yp + 4.0}] [expr {$XKEND - 2.0}] [expr {$AH - 1.0}] 2 $avoid] more rest2
 if {[llength $rest2]} {error "MIM capacitors left without a place: $rest2"}
 set MIMPOS [concat $MIMPOS $more]
 set KEEPOUT {}
@@ -956,11 +1086,18 @@ foreach yv [list $YV $YV2] yvk [list $YVK $YVK2] {
     hline metal1 0 $XKEND $yvk 0.3
     tocol VK $yvk 1 $XKEND
 }
-# a second substrate tap rail under MC[k] (latch-up: every ndiff within 15 um of a tap)
-taprail p 0 $XKEND $YPT2
-tocol VSS $YPT2 1 $XKEND
+# substrate tap rails over MC[k] and under the clamp band (latch-up: every ndiff within
+# 15 um of a tap; the upper one is also the limit sources' VSS)
+foreach yt [list $YPT2 $YPT3] {
+    taprail p 0 $XKEND $yt
+    tocol VSS $yt 1 $XKEND
+}
 hline metal1 0 $XKEND $YVC 0.3
 tocol VC $YVC 1 $XKEND
+hline metal1 0 $XKEND $YVH 0.3
+tocol VH $YVH 1 $XKEND
+hline metal1 0 $XKEND $YVL 0.3
+tocol VL $YVL 1 $XKEND
 foreach n {XM PBI VCP} {
     hline metal1 [expr {$STRAPX($n,a)-.2}] [expr {$STRAPX($n,b)+.2}] $STRAPY($n) 0.3
     tocol $n $STRAPY($n) 1 $STRAPX($n,b)

@@ -3,7 +3,10 @@
 # Included by the top Makefile; run from the repository root. Not run by CI.
 #   make datasheet         doc/datasheet.md from SPEC and ARRAY_SPEC (spec/ of a whole
 #                          `signoff run` of signoff/dietra.toml and signoff/dietra_array.toml)
-#                          and the wake runs in WAKE; RUN_COMMIT and RUN_DATE name the run
+#                          and the wake runs in WAKE; RUN_COMMIT and RUN_DATE name the run;
+#                          the keeper and fall runs (no row) from KEEPER and FALL, all six of
+#                          each (tt, ss_cold, ff_hot x 5, 20 uA), made by the Makefile's
+#                          `make keeper` and `make fall`; each section dates its runs itself
 #   make datasheet-wake    the wake bench (no row) at tt, ss_cold, ff_hot, 5 and 20 uA, one run
 #                          at a time, into WAKE
 #   make datasheet-plots   doc/datasheet_*.png: reruns the step deck of SPEC at tt, 20 uA with a
@@ -14,6 +17,8 @@
 SPEC ?= build/signoff/dietra/spec
 ARRAY_SPEC ?= build/signoff/dietra_array/spec
 WAKE ?= build/datasheet/wake
+KEEPER ?= build/keeper
+FALL ?= build/fall
 DATASHEET_DIR := build/datasheet
 WAKE_CORNERS := tt ss_cold ff_hot
 WAKE_IREFS := 5u 20u
@@ -25,7 +30,7 @@ RUN_DATE ?= $(shell date -u -r $(SPEC)/table.md +%Y-%m-%d 2>/dev/null || echo un
 .PHONY: datasheet datasheet-wake datasheet-plots
 datasheet:
 	python3 scripts/datasheet.py --spec $(SPEC) --array-spec $(ARRAY_SPEC) --wake $(WAKE) \
-	  --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)" --out doc/datasheet.md
+	  --keeper $(KEEPER) --fall $(FALL) --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)" --out doc/datasheet.md
 
 datasheet-wake: netlists
 	@mkdir -p $(WAKE)

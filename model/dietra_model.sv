@@ -25,7 +25,7 @@
 //     carries copy k minus group k: at zero input it is group k's sink S_k at INV1's trip
 //     level; its change from zero input is copy k's current alone (the group cancels).
 //   - beta = (S_1 - S_0) / I_REF: two units' current. The fixed extra sink of every group
-//     (the pedestal sink XP[k], a fifth of a unit, and the keeper's share at the trip)
+//     (the pedestal sink XP[k], one unit, and the keeper's and clamp's shares at the trip)
 //     cancels in it. Only groups 0 and 1 enter any parameter, so a group short of a unit
 //     (or with one too many) shows as a gap between model and transistors.
 //   - alpha(I): mean over the 15 copies of copy current over input current at a few input

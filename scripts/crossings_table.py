@@ -14,8 +14,10 @@ from pathlib import Path
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 KEEP = {
     "anode": ["v_anode", "mnm_margin_v"],
-    "step": ["code", "code_down", "lead_ns", "t_cross_ns", "t_vm_ns", "t_pb_ns", "x7_rise_ns", "dv_nb_mv"],
+    "step": ["code", "code_down", "lead_ns", "t_cross_ns", "t_vm_ns", "t_pb_ns", "x7_swing_mv", "dv_nb_mv"],
     "first": ["first_lsb"],
+    "keeper": ["keeper_pct_max", "clamp_lsb_max", "vm_v", "k_min_v", "sink_edge_v", "h_max_v", "copy_edge_v"],
+    "fall": ["fall_ns", "y0_swing_v"],
 }
 
 

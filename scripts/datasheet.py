@@ -9,6 +9,9 @@ Reads (all paths relative to the repository root unless absolute):
   --config, --array-config   the two configurations that the run used (their includes are
                       followed), which name each row, its figure, unit, conditions and origin
   --wake DIR          the wake bench's runs (signoff sim ... wake --out DIR/wake_C_I)
+  --keeper DIR        the keeper bench's runs (make keeper: DIR/C_I/spec/keeper/C_iref_I/run.log)
+  --fall DIR          the fall bench's runs (make fall: DIR/C_I/spec/fall/C_iref_I/run.log);
+                      both at tt, ss_cold, ff_hot x 5, 20 uA, and all six must be there
   --crossings FILE    doc/crossings.md (the crossing corners' record)
   --readme FILE       README.md (the block diagram is taken from it)
   --top FILE          cells/dietra.spice (the pins are read from its .subckt line)
@@ -27,11 +30,15 @@ Standard library only (Python 3.11 or later, for tomllib). Exits non-zero, and w
 garbled: no table.md or values.csv, a table line or status it can't parse, a value that is
 not a number, a row of the configuration that the table lacks, a measured row without
 values (or values under a row marked not measured), a netlist whose first line names no
-source, a run log without a figure that it must hold.
+source, a run log without a figure that it must hold (or with a figure that is not a finite
+number), a keeper or fall run missing at one of its six corners and I_REF, a keeper log whose
+_max is not the largest of its figures, a fall log with neither fall_ns nor the line saying
+that comparator 0 was not released.
 """
 
 import argparse
 import csv
+import datetime
 import json
 import math
 import re
@@ -459,7 +466,7 @@ def run_bodies(spec_dir):
 
 
 def wake_figures(wake_dir):
-    """{(corner, iref): (wake_ns, cells, cells.spice body)} from the wake runs under wake_dir."""
+    """{(corner, iref): (wake_ns, cells, cells.spice body, run log)} from the wake runs under wake_dir."""
     folder = Path(wake_dir)
     if not folder.is_dir():
         raise InputError(f"{folder}: no wake runs (make datasheet-wake)")
@@ -474,10 +481,202 @@ def wake_figures(wake_dir):
         if (match.group(1), match.group(2)) in found:
             raise InputError(f"{log}: a second wake run at {match.group(1)}, {match.group(2)}")
         found[(match.group(1), match.group(2))] = (figures["wake_ns"], cells_of_run(log.parent),
-                                                   cells_body(log.parent / "cells.spice"))
+                                                   cells_body(log.parent / "cells.spice"), log)
     if not found:
         raise InputError(f"{folder}: no wake run log (make datasheet-wake)")
     return found
+
+
+# ---------------------------------------------------------------- the keeper and fall benches
+
+# make keeper and make fall (the Makefile) run their bench at these corners and I_REF, one
+# folder a run: DIR/C_I/spec/BENCH/C_iref_I/run.log. All six must be there.
+BENCH_RUNS = [(corner, iref) for corner in ("tt", "ss_cold", "ff_hot") for iref in ("5u", "20u")]
+# What benches/keeper_measure.inc prints when every figure could be read.
+KEEPER_FIGURES = ([f"keeper_pct_{k}" for k in range(15)] + ["keeper_pct_max"]
+                  + [f"clamp_lsb_{k}" for k in range(15)] + ["clamp_lsb_max"]
+                  + ["xr_v", "vk_v", "vm_v", "vh_v", "k_min_v", "h_max_v", "sink_edge_v", "copy_edge_v"])
+KEEPER_PCT_BUDGET = 0.1    # %: a keeper's current at its trip over its group's (R18, R28)
+CLAMP_LSB_BUDGET = 0.01    # LSB: a high clamp's current at its trip, an offset on T_k (R28)
+EDGE_MARGIN_V = 0.05       # V: K above the sink cascode's edge, H below the copy cascode's (R22, R23)
+FALL_BUDGET_NS = 400.0     # ns: comparator 0 released after the fall 1 -> 0.25 LSB (R23) ...
+FALL_BUDGET_IREF = "5u"    # ... at every corner, at 5 uA (no budget at 20 uA)
+# The line benches/fall_measure.inc prints when T[0] stays high to the run's end.
+# (Its quotes, should ngspice's echo keep them, are allowed.)
+NOT_RELEASED = re.compile(r"^\"?fall_ns not printed: .*not released", re.M)
+CELL_HEAD = re.compile(r"^\* ([A-Za-z0-9_]+)(?:, extracted by (\S+))?$")
+
+
+def files_dated(paths):
+    """The UTC day of the files' modification times: '2026-01-02' or '2026-01-02 to 2026-01-04'."""
+    days = sorted({datetime.datetime.fromtimestamp(Path(p).stat().st_mtime, datetime.timezone.utc)
+                   .date().isoformat() for p in paths})
+    if not days:
+        return "unknown"
+    return days[0] if len(days) == 1 else f"{days[0]} to {days[-1]}"
+
+
+def bench_figures(path):
+    """Every 'name = number' of a run log, strictly: a value that is not a finite number, or a
+    figure printed twice with two values, fails. Returns (figures, the log's text)."""
+    text = read_text(path, "run log")
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise InputError(f"{path}: unparsed figure {name} = {value}")
+        if not math.isfinite(number):
+            raise InputError(f"{path}: {name} = {value} is not a finite number")
+        if name in found and found[name] != number:
+            raise InputError(f"{path}: {name} printed twice, {value} and {found[name]}")
+        found[name] = number
+    return found, text
+
+
+def cell_blocks(path):
+    """{cell: its netlist, head line included} from a run's cells.spice (its title line aside),
+    or None when the run has no cells.spice."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    blocks, name = {}, None
+    for line in path.read_text(errors="replace").splitlines()[1:]:
+        if CELL_HEAD.match(line):
+            name = CELL_HEAD.match(line).group(1)
+            blocks[name] = []
+        if name is not None:
+            blocks[name].append(line)
+    return {cell: "\n".join(lines) for cell, lines in blocks.items()}
+
+
+def whole_run_blocks(spec_dir):
+    """{corner: {cell: {netlists}}}: each cell as the whole run's benches simulated it at each
+    corner (their runs without mismatch)."""
+    found = {}
+    for path in Path(spec_dir).glob("*/*/cells.spice"):
+        if "_sample_" not in path.parent.name:
+            corner = re.sub(r"_iref_\d+u$", "", path.parent.name)
+            for cell, block in cell_blocks(path).items():
+                found.setdefault(corner, {}).setdefault(cell, set()).add(block)
+    return found
+
+
+def bench_runs(run_dir, bench, target):
+    """{(corner, iref): {figures, text, cells, blocks, log}} of one datasheet bench's six runs
+    under run_dir (make TARGET); a missing folder or run fails."""
+    folder = Path(run_dir)
+    if not folder.is_dir():
+        raise InputError(f"{folder}: no {bench} runs (make {target})")
+    runs = {}
+    for corner, iref in BENCH_RUNS:
+        run = folder / f"{corner}_{iref}" / "spec" / bench / f"{corner}_iref_{iref}"
+        log = run / "run.log"
+        if not log.is_file():
+            raise InputError(f"{log}: the {bench} run at {corner}, {say_iref(iref)} is missing (make {target})")
+        figures, text = bench_figures(log)
+        runs[(corner, iref)] = {"figures": figures, "text": text, "log": log,
+                                "cells": cells_of_run(run), "blocks": cell_blocks(run / "cells.spice")}
+    return runs
+
+
+def refusals(text):
+    """The bench's own lines saying why a figure is not printed, for an error message."""
+    lines = [line.strip() for line in text.splitlines() if "not printed" in line or "no figure" in line]
+    return (" (the log says: " + " / ".join(lines) + ")") if lines else ""
+
+
+def largest(figures, prefix, log):
+    """(k, value) of the largest PREFIX_k, the first k on a tie; PREFIX_max must be that value."""
+    k_max = max(range(15), key=lambda k: (figures[f"{prefix}_{k}"], -k))
+    value = figures[f"{prefix}_{k_max}"]
+    if not math.isclose(figures[f"{prefix}_max"], value, rel_tol=1e-6, abs_tol=1e-12):
+        raise InputError(f"{log}: {prefix}_max = {figures[f'{prefix}_max']} is not the largest "
+                         f"{prefix}_k ({value} at k = {k_max})")
+    return k_max, value
+
+
+def keeper_figures(keeper_dir):
+    """The keeper bench's six runs (make keeper), each with every figure of KEEPER_FIGURES and
+    the comparator of its largest keeper and clamp current."""
+    runs = bench_runs(keeper_dir, "keeper", "keeper")
+    for run in runs.values():
+        # the bench simulates the ammeter copy (dietra_array_keepers, in its run.sp), never the
+        # array of the cells that signoff supplies; the section says so
+        if "dietra_array" in (run["cells"] or {}):
+            raise InputError(f"{run['log'].parent / 'cells.spice'}: dietra_array among the cells of a "
+                             "keeper run (the bench simulates its ammeter copy only)")
+        missing = [name for name in KEEPER_FIGURES if name not in run["figures"]]
+        if missing:
+            raise InputError(f"{run['log']}: no {', '.join(missing)} printed{refusals(run['text'])}")
+        run["keeper"] = largest(run["figures"], "keeper_pct", run["log"])
+        run["clamp"] = largest(run["figures"], "clamp_lsb", run["log"])
+    return runs
+
+
+def fall_figures(fall_dir):
+    """The fall bench's six runs (make fall): y0_swing_v, and fall_ns or None where the log says
+    comparator 0 was not released by the run's end."""
+    runs = bench_runs(fall_dir, "fall", "fall")
+    for run in runs.values():
+        figures, log = run["figures"], run["log"]
+        if "y0_swing_v" not in figures:
+            raise InputError(f"{log}: no y0_swing_v printed{refusals(run['text'])}")
+        released = "fall_ns" in figures
+        said = bool(NOT_RELEASED.search(run["text"]))
+        if released and said:
+            raise InputError(f"{log}: fall_ns printed and a line saying comparator 0 was not released")
+        if not released and not said:
+            raise InputError(f"{log}: no fall_ns printed and no line saying comparator 0 was not "
+                             f"released{refusals(run['text'])}")
+        run["fall_ns"] = figures["fall_ns"] if released else None
+    return runs
+
+
+def bench_source(runs, sources):
+    """The source of runs' figures as the wake section names it: the extracted cells among
+    those that the runs' cells.spice name (and the whole run's netlists hold)."""
+    runs = list(runs)
+    drawn = sorted({cell for run_cells in runs for cell, source in (run_cells or {}).items()
+                    if source.startswith("extracted") and cell in sources})
+    if drawn:
+        return "extracted (" + ", ".join(drawn) + ")"
+    return "schematic" if runs and all(runs) else "not recorded in the run"
+
+
+def same_cells_text(bench, runs, whole):
+    """Whether each run simulated each cell of its cells.spice as the whole run's benches did at
+    the same corner (their runs without mismatch), said run by run."""
+    equal, differ, no_whole, unrecorded = [], [], [], []
+    for (corner, iref), run in runs.items():
+        place = f"{corner}, {say_iref(iref)}"
+        blocks = run["blocks"]
+        if blocks is None:
+            unrecorded.append(place)
+        elif corner not in whole:
+            no_whole.append(place)
+        else:
+            other = sorted(cell for cell, block in blocks.items() if block not in whole[corner].get(cell, ()))
+            (differ.append(f"{place} ({', '.join(other)})") if other else equal.append(place))
+    if len(equal) == len(runs):
+        return (f"every {bench} run simulated each cell of its cells.spice as the whole run's "
+                "benches did at its corner")
+    parts = []
+    if equal:
+        parts.append("equal at " + "; ".join(equal))
+    if differ:
+        parts.append("other than the whole run's at " + "; ".join(differ))
+    if no_whole:
+        parts.append("not compared, the whole run having recorded no cells at that corner, at "
+                     + "; ".join(no_whole))
+    if unrecorded:
+        parts.append("not recorded (no cells.spice) at " + "; ".join(unrecorded))
+    return (f"the cells of the {bench} runs against those of the whole run's benches at the same "
+            "corner (their runs without mismatch): " + "; ".join(parts))
+
+
+def judged(text, ok):
+    return f"{text}: met" if ok else f"{text}: **missed**"
 
 
 def crossings(path):
@@ -613,6 +812,9 @@ def write(args):
     else:
         same_text = ("the cells of the runs at " + ", ".join(f"{c}, {say_iref(i)}" for c, i in same)
                      + " equal those of the whole run's benches; the others differ")
+    keeper = keeper_figures(root / args.keeper)
+    fall = fall_figures(root / args.fall)
+    blocks = whole_run_blocks(spec_dir)
     cross_source, cross = crossings(root / args.crossings)
     diagram = block_diagram(root / args.readme)
     report_main, report_array = read_report(spec_dir), read_report(array_dir)
@@ -628,8 +830,8 @@ def write(args):
     add(f"Datasheet generated by scripts/datasheet.py from the whole sign-off run of {run}: "
         f"`signoff run {args.config}` (its spec/table.md, spec/values.csv, run logs and "
         f"netlists) and `signoff run {args.array_config}` (the same). Every figure "
-        "below is a simulation of that run unless its section names another (the wake runs, the "
-        "crossings record). Status words (met, missed) are the sign-off tool's; only its last "
+        "below is a simulation of that run unless its section names another (the wake, keeper "
+        "and fall runs, the crossings record). Status words (met, missed) are the sign-off tool's; only its last "
         "line, SIGNOFF PASS, is a sign-off.")
     add("")
     for name, report in ((args.config, report_main), (args.array_config, report_array)):
@@ -650,9 +852,13 @@ def write(args):
         "pin-set reference current I_REF, 5 to 20 uA, so full scale is 80 to 320 uA. There is "
         "no trim: every figure is untrimmed.")
     add("")
-    add("- Every sink group sits under a cascode and a keeper, and every copy under a PMOS "
-        "cascode matched on the turnaround diode.")
-    add("- A 0.1 LSB pedestal, cancelled in every group, keeps the input path awake in the dark.")
+    add("- Every sink group sits under a cascode and every copy under a PMOS cascode matched on "
+        "the turnaround diode; the comparator node between them is clamped on both sides "
+        "(revision 3): a keeper supplies a deficit, a current-limited clamp takes a surplus, both "
+        "off at the trip and biased from a replica of the first gain inverter, so only the "
+        "comparator node swings near the trip.")
+    add("- A 0.5 LSB pedestal, cancelled in every group, keeps the input path awake in the dark "
+        "and its pole within 130 ns at the lowest level.")
     add("- The comparator array is drawn in Magic as a common-centroid unit array (DRC, LVS and "
         "extraction in its own configuration).")
     add("")
@@ -756,7 +962,8 @@ def write(args):
     add("")
     add(f"benches/wake.spice (dietra_core, the SiPM model dark for 2 us, then 1 LSB): time from "
         f"the step to T0 through VDD/2. Runs: `signoff sim {args.config} wake --corner C --at "
-        f"iref=I --samples 0` (make datasheet-wake), not part of the whole run. Netlists: "
+        f"iref=I --samples 0` (make datasheet-wake), not part of the whole run; run logs dated "
+        f"{files_dated(value[3] for value in wake.values())} (UTC, their files' times). Netlists: "
         f"{same_text}.")
     add("")
     add("| Corner | " + " | ".join(f"I_REF {say_iref(i)}" for i in irefs) + " | Source |")
@@ -765,19 +972,15 @@ def write(args):
     wake_corners += sorted({c for c, _ in wake} - set(wake_corners))
     for corner in wake_corners:
         cells = [f"{fmt(wake[(corner, i)][0])} ns" if (corner, i) in wake else "not run" for i in irefs]
-        runs = [wake[(corner, i)][1] for i in irefs if (corner, i) in wake]
-        drawn = sorted({cell for run_cells in runs for cell, source in (run_cells or {}).items()
-                        if source.startswith("extracted") and cell in sources})
-        if drawn:
-            source = "extracted (" + ", ".join(drawn) + ")"
-        else:
-            source = "schematic" if all(runs) else "not recorded in the run"
+        source = bench_source([wake[(corner, i)][1] for i in irefs if (corner, i) in wake], sources)
         add(f"| {corner} | " + " | ".join(cells) + f" | {source} |")
     missing = [f"{c}, {say_iref(i)}" for c in corners for i in irefs if (c, i) not in wake]
     if missing:
         add("")
         add("Not run: " + "; ".join(missing) + ".")
     add("")
+    keeper_section(add, keeper, args, sources, blocks)
+    fall_section(add, fall, args, sources, blocks)
     if step:
         add("### Step response: 4 -> 8 LSB and back (step bench, no mismatch)")
         add("")
@@ -888,6 +1091,115 @@ def write(args):
     return "\n".join(out) + "\n"
 
 
+def keeper_section(add, runs, args, sources, whole):
+    """Keeper and clamps at the trip (R18, R28), from the keeper bench's six runs."""
+    margin = fmt(EDGE_MARGIN_V * 1000)
+    add("### Keeper and clamps at the trip (R18, R28)")
+    add("")
+    add("benches/keeper.spice (dietra_core on the ramp bench's slow ramp, 16 LSB in 200 us after "
+        "2 us dark; a 0 V ammeter in each keeper's and each high clamp's drain). At the first rise "
+        "of each T[k]: keeper k's current over its group's, (2k+1) I_REF/2 (keeper_pct_k, budget "
+        f"{fmt(KEEPER_PCT_BUDGET)} %), and clamp k's current (clamp_lsb_k, budget "
+        f"{fmt(CLAMP_LSB_BUDGET)} LSB, an offset on T_k); the table gives the largest over k and its "
+        "comparator. VM (INV1's trip), XR, VK, VH: the bias lines at comparator 7's trip. K: the "
+        "lowest C[k] in the dark (every group's largest deficit), which must stand at least "
+        f"{margin} mV above the sink cascode's saturation edge (the highest X[k] + Vdsat(MC[k]) at "
+        f"the trips). H: the highest C[k] 0.5 LSB above its trip, which must stand at least {margin} "
+        "mV below the copy cascode's edge (the lowest Y[k] - |Vdsat(CC[k])| at the trips).")
+    add("")
+    array = sources.get("dietra_array")
+    add(f"Runs: `make keeper` (`signoff sim {args.config} keeper --corner C --at iref=I --samples 0 "
+        f"--out {args.keeper}/C_I`), not part of the whole run; run logs dated "
+        f"{files_dated(run['log'] for run in runs.values())} (UTC, their files' times). Netlist: "
+        "schematic in every run, the bench-only copy of dietra_core and dietra_array with the "
+        "ammeters (build/bench/dietra_core_keepers.spice, which scripts/probe_keepers.py made from "
+        "cells/ for the run; it stands in each run's run.sp, not in its cells.spice)"
+        + (f", where the whole run simulated dietra_array {array}" if array else "")
+        + ". Its other cells: " + bench_source([run["cells"] for run in runs.values()], sources)
+        + "; " + same_cells_text("keeper", runs, whole) + ".")
+    add("")
+    add(f"| Corner | I_REF | keeper_pct_max (%) | clamp_lsb_max (LSB) | VM (V) | K (V) | sink edge + "
+        f"{margin} mV (V) | H (V) | copy edge - {margin} mV (V) | XR (V) | VK (V) | VH (V) |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    worst = {}
+    for (corner, iref), run in runs.items():
+        f = run["figures"]
+        (k_keeper, keeper), (k_clamp, clamp) = run["keeper"], run["clamp"]
+        k_floor = f["sink_edge_v"] + EDGE_MARGIN_V
+        h_ceiling = f["copy_edge_v"] - EDGE_MARGIN_V
+        cells = [judged(f"{fmt(keeper)} (k = {k_keeper})", keeper <= KEEPER_PCT_BUDGET),
+                 judged(f"{fmt(clamp)} (k = {k_clamp})", clamp <= CLAMP_LSB_BUDGET),
+                 fmt(f["vm_v"]),
+                 judged(fmt(f["k_min_v"]), f["k_min_v"] >= k_floor), fmt(k_floor),
+                 judged(fmt(f["h_max_v"]), f["h_max_v"] <= h_ceiling), fmt(h_ceiling),
+                 fmt(f["xr_v"]), fmt(f["vk_v"]), fmt(f["vh_v"])]
+        add(f"| {corner} | {say_iref(iref)} | " + " | ".join(cells) + " |")
+        place = f"{corner}, {say_iref(iref)}"
+        # the worst of each over the runs, as a badness (larger is worse); on a tie the first
+        # run in BENCH_RUNS' order
+        for key, badness, where in (("keeper", keeper, f"{place}, comparator {k_keeper}"),
+                                    ("clamp", clamp, f"{place}, comparator {k_clamp}"),
+                                    ("k", k_floor - f["k_min_v"], place),
+                                    ("h", f["h_max_v"] - h_ceiling, place)):
+            if key not in worst or badness > worst[key][0]:
+                worst[key] = (badness, where)
+    add("")
+    for what, value, ok, where in (
+            ("Largest keeper current", f"{fmt(worst['keeper'][0])} %",
+             worst["keeper"][0] <= KEEPER_PCT_BUDGET, worst["keeper"][1]),
+            ("Largest clamp current", f"{fmt(worst['clamp'][0])} LSB",
+             worst["clamp"][0] <= CLAMP_LSB_BUDGET, worst["clamp"][1]),
+            (f"Least margin of K over the sink edge + {margin} mV", f"{fmt(-worst['k'][0] * 1000)} mV",
+             worst["k"][0] <= 0, worst["k"][1]),
+            (f"Least margin of H under the copy edge - {margin} mV", f"{fmt(-worst['h'][0] * 1000)} mV",
+             worst["h"][0] <= 0, worst["h"][1])):
+        add(f"- {what}: {value} at {where}, {'met' if ok else '**missed**'}.")
+    add("")
+
+
+def fall_section(add, runs, args, sources, whole):
+    """Fall into the lowest code (R23), from the fall bench's six runs."""
+    add("### Fall into the lowest code (R23)")
+    add("")
+    add("benches/fall.spice (dietra_core, the SiPM model at 1 LSB for 3 us, then a 1 ns step down to "
+        "0.25 LSB; each T[k] loaded by a kit flop). fall_ns: from the step to T0 falling through "
+        f"VDD/2, comparator 0 released; budget {fmt(FALL_BUDGET_NS)} ns at every corner at "
+        f"{say_iref(FALL_BUDGET_IREF)} (the staircase reads each level at its last two edges, about "
+        "700 and 900 ns after the change), none at other I_REF; \"not released\": T0 still high "
+        "2.5 us after the step, the run's end. y0_swing_v: Y[0], copy 0's drain under its cascode, "
+        "largest minus least from the step to the run's end.")
+    add("")
+    add(f"Runs: `make fall` (`signoff sim {args.config} fall --corner C --at iref=I --samples 0 "
+        f"--out {args.fall}/C_I`, the extracted array unless FALL_FLAGS=--schematic), not part of the "
+        f"whole run; run logs dated {files_dated(run['log'] for run in runs.values())} (UTC, their "
+        f"files' times). Netlists: {same_cells_text('fall', runs, whole)}.")
+    add("")
+    add(f"| Corner | I_REF | fall_ns (ns) | Budget {fmt(FALL_BUDGET_NS)} ns at {say_iref(FALL_BUDGET_IREF)} | "
+        "y0_swing_v (V) | Source |")
+    add("|---|---|---|---|---|---|")
+    slowest = None
+    for (corner, iref), run in runs.items():
+        fall_ns = run["fall_ns"]
+        if iref == FALL_BUDGET_IREF:
+            ok = fall_ns is not None and fall_ns <= FALL_BUDGET_NS
+            budget = "met" if ok else "**missed**"
+            # the slowest at the budget's I_REF, not released slower than any time; on a tie
+            # the first run in BENCH_RUNS' order
+            late = math.inf if fall_ns is None else fall_ns
+            if slowest is None or late > slowest[0]:
+                slowest = (late, corner, ok)
+        else:
+            budget = "- (none)"
+        add(f"| {corner} | {say_iref(iref)} | {'not released' if fall_ns is None else fmt(fall_ns)} | "
+            f"{budget} | {fmt(run['figures']['y0_swing_v'])} | {bench_source([run['cells']], sources)} |")
+    add("")
+    late, corner, ok = slowest
+    add(f"- Slowest release at {say_iref(FALL_BUDGET_IREF)}: "
+        + ("not released" if late == math.inf else f"{fmt(late)} ns")
+        + f" at {corner}, {'met' if ok else '**missed**'}.")
+    add("")
+
+
 def _rel(path, base):
     try:
         return str(Path(path).resolve().relative_to(Path(base).resolve()))
@@ -903,6 +1215,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/dietra.toml")
     parser.add_argument("--array-config", default="signoff/dietra_array.toml")
     parser.add_argument("--wake", default="build/datasheet/wake")
+    parser.add_argument("--keeper", default="build/keeper")
+    parser.add_argument("--fall", default="build/fall")
     parser.add_argument("--crossings", default="doc/crossings.md")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--top", default="cells/dietra.spice")

@@ -258,7 +258,7 @@ def write_md(a, results):
           "the 15 groups' sinks (MNR:units). unit own: the groups' residuals about that line per unit,",
           "pooled with 1/sqrt(2k+1). The draws are centred on the samples' mean, which sits away",
           "from the run without mismatch by the shift in the last column (common ratio and unit",
-          "current). Not drawn: the 0.1 LSB input pedestal's own mismatch (MPPD:MPPM,",
+          "current). Not drawn: the input pedestal's own mismatch (MPPD:MPPM,",
           "core devices outside the block runs; about 0.01 LSB on the first transition by hand).", "",
           "## Results", "",
           "| corner | I_REF | DNL nominal | DNL mean / sigma / worst | DNL <= 0.5 | INL nominal | "

@@ -41,19 +41,42 @@ EXPECT = {
     "function_missing_bit": None,
     "power_known": {"p_mw": (3.25, 0.001)},
     "power_missing_pin": None,
-    "keeper_known": {"keeper_pct_2": (0.03, 0.0005), "keeper_pct_9": (0.5, 0.001), "keeper_pct_max": (0.5, 0.001)},
-    "keeper_worst_first": {"keeper_pct_max": (0.4, 0.001), "keeper_pct_0": (0.4, 0.001)},
-    "keeper_worst_last": {"keeper_pct_max": (0.6, 0.001), "keeper_pct_14": (0.6, 0.001)},
+    "keeper_known": {"keeper_pct_2": (0.03, 0.0005), "keeper_pct_9": (0.5, 0.001), "keeper_pct_max": (0.5, 0.001),
+                     "clamp_lsb_4": (0.006, 0.0001), "clamp_lsb_6": (0.02, 0.0001), "clamp_lsb_max": (0.02, 0.0001),
+                     "xr_v": (0.21, 0.001), "vk_v": (1.37, 0.001), "vm_v": (0.77, 0.001), "vh_v": (0.43, 0.001),
+                     "k_min_v": (0.40, 0.001), "h_max_v": (1.35, 0.001),
+                     "sink_edge_v": (0.45, 0.001), "copy_edge_v": (1.22, 0.001)},
+    "keeper_worst_first": {"keeper_pct_max": (0.4, 0.001), "keeper_pct_0": (0.4, 0.001),
+                           "clamp_lsb_max": (0.03, 0.0001), "clamp_lsb_0": (0.03, 0.0001), "k_min_v": (0.35, 0.001),
+                           "h_max_v": (1.40, 0.001), "sink_edge_v": (0.46, 0.001), "copy_edge_v": (1.20, 0.001)},
+    "keeper_worst_last": {"keeper_pct_max": (0.6, 0.001), "keeper_pct_14": (0.6, 0.001),
+                          "clamp_lsb_max": (0.04, 0.0001), "clamp_lsb_14": (0.04, 0.0001), "k_min_v": (0.30, 0.001),
+                          "h_max_v": (1.45, 0.001), "sink_edge_v": (0.47, 0.001), "copy_edge_v": (1.18, 0.001)},
     "keeper_missing": None,
+    "keeper_missing_new": {"keeper_pct_max": (0.5, 0.001), "keeper_pct_2": (0.03, 0.0005)},
+    "keeper_short_ramp": {"keeper_pct_max": (0.5, 0.001), "clamp_lsb_max": (0.02, 0.0001), "k_min_v": (0.40, 0.001),
+                          "sink_edge_v": (0.45, 0.001), "copy_edge_v": (1.22, 0.001), "xr_v": (0.21, 0.001)},
+    "fall_known": {"fall_ns": (423.933, 0.05), "y0_swing_v": (0.47, 0.001)},
+    "fall_no_release": {"y0_swing_v": (0.2, 0.001)},
+    "fall_missing": None,
     "first_known": {"first_lsb": (0.7, 0.002)},
     "first_missing": None,
     "step_known": {"code": (8, 0), "code_down": (5, 0), "t_cross_ns": (87.375, 0.05), "dv_nb_mv": (3, 0.01),
                    "lead_ns": (39.5, 0.05), "t_pb_ns": (12.64, 0.1), "t_vm_ns": (110.375, 0.05),
-                   "x7_rise_ns": (16.5, 0.1), "dv_pb_mv": (5, 0.01)},
-    "step_no_switch": {"code": (7, 0), "code_down": (5, 0)},
+                   "x7_swing_mv": (350, 1), "dv_pb_mv": (5, 0.01)},
+    "step_no_switch": {"code": (7, 0), "code_down": (5, 0), "x7_swing_mv": (300, 1)},
 }
 # figures that a case must not print (they rest on a measure that fails there)
-ABSENT = {"step_no_switch": ("lead_ns", "t_vm_ns", "x7_rise_ns")}
+ABSENT = {"step_no_switch": ("lead_ns", "t_vm_ns"),
+          "keeper_missing_new": ("clamp_lsb_0", "clamp_lsb_max", "xr_v", "vk_v", "vm_v", "vh_v", "k_min_v",
+                                 "h_max_v", "sink_edge_v", "copy_edge_v"),
+          "keeper_short_ramp": ("h_max_v",),
+          "fall_no_release": ("fall_ns",)}
+# figures that a case with a missing input (EXPECT None) must not print: these, and any name
+# that starts with one of PREFIXES
+FIGURES = ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw", "xr_v", "vk_v", "vm_v", "vh_v", "k_min_v",
+           "h_max_v", "sink_edge_v", "copy_edge_v", "fall_ns", "y0_swing_v")
+PREFIXES = ("keeper_pct", "clamp_lsb")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
 
@@ -71,8 +94,7 @@ def run(case):
             return False, f"unparsed figure line: {name} = {value}"
     want = EXPECT[case]
     if want is None:
-        named = [name for name in printed if name in ("dnl_lsb", "inl_lsb", "first_lsb", "code_errors", "p_mw")
-                 or name.startswith("keeper_pct")]
+        named = [name for name in printed if name in FIGURES or name.startswith(PREFIXES)]
         if named:
             return False, f"printed {named} although its input is missing"
         # the measurement itself must have run and refused: a deck that never reached it

@@ -5,10 +5,11 @@ need no matplotlib).
 
 tests/cases/datasheet_run/ is a small project tree with a made-up whole run whose datasheet
 lines are known: two corners, two I_REF, mismatch samples, a missed row, a row not measured,
-the drawn array's configuration, wake logs and a crossings record. Each test copies it to a
-scratch folder, changes one thing and runs the generator there: the known answer, the least
-and greatest in both orders of values.csv, and missing or garbled inputs, which must fail
-(exit non-zero) and write no datasheet. Run by unittest, one test a case of TESTS
+the drawn array's configuration, wake logs, the keeper and fall benches' six runs each and a
+crossings record. Each test copies it to a scratch folder, changes one thing and runs the
+generator there: the known answer, the least and greatest in both orders of values.csv, the
+worst of the keeper and fall runs wherever it stands, a comparator 0 not released, and
+missing or garbled inputs, which must fail (exit non-zero) and write no datasheet. Run by unittest, one test a case of TESTS
 (test_<case>, in TESTS' order); a failing case gives what differs. Closes with
 'N passed, N failed'; exit 1 on any failure or error. A missing case tree or generator fails
 every case, never skips it.
@@ -16,8 +17,10 @@ Run: python3 tests/test_datasheet.py [unittest options, e.g. -k missing]
 """
 
 import contextlib
+import datetime
 import importlib.util
 import io
+import os
 import shutil
 import subprocess
 import sys
@@ -32,7 +35,55 @@ CASE = ROOT / "tests" / "cases" / "datasheet_run"
 GENERATOR = ROOT / "scripts" / "datasheet.py"
 ARGS = ["--root", ".", "--spec", "run/case/spec", "--array-spec", "run/case_array/spec",
         "--config", "signoff/case.toml", "--array-config", "signoff/case_array.toml",
-        "--wake", "wake", "--commit", "abc1234", "--date", "2026-01-01", "--out", "out/datasheet.md"]
+        "--wake", "wake", "--keeper", "keeper", "--fall", "fall", "--commit", "abc1234", "--date", "2026-01-01", "--out", "out/datasheet.md"]
+
+# The keeper runs of the case (keeper/C_I/spec/keeper/C_iref_I/run.log.in, self-written):
+# keeper_pct_k = base + 0.001 k and clamp_lsb_k = base + 0.0001 k but for the ones named here.
+# tt 5 uA: keeper 0 at 0.2477 % (the largest at the first k and over the runs: missed), clamp 0
+# at 0.004419 LSB; tt 20 uA: keeper 14 at 0.08 % (the largest at the last k, met); ss_cold 5 uA:
+# K 0.35 V under the sink edge 0.32 V + 50 mV (missed by 20 mV); ss_cold 20 uA: clamp 3 at 0.012
+# LSB (missed, the largest); ff_hot 5 uA: keeper 7 at 0.15 % (missed, not the largest); ff_hot
+# 20 uA: H 1.32 V over the copy edge 1.35 V - 50 mV (missed by 20 mV).
+KEEPER_KNOWN = [
+    "| tt | 5 uA | 0.2477 (k = 0): **missed** | 0.004419 (k = 0): met | 0.7833 | 0.5413: met | 0.3557 | "
+    "1.057: met | 1.302 | 0.2087 | 1.279 | 0.5192 |",
+    "| tt | 20 uA | 0.08 (k = 14): met | 0.0024 (k = 14): met | 0.79 | 0.56: met | 0.38 | 1.1: met | 1.29 | "
+    "0.22 | 1.3 | 0.53 |",
+    "| ss_cold | 5 uA | 0.09 (k = 7): met | 0.0034 (k = 14): met | 0.85 | 0.35: **missed** | 0.37 | 1.15: met | "
+    "1.35 | 0.25 | 1.35 | 0.6 |",
+    "| ss_cold | 20 uA | 0.044 (k = 14): met | 0.012 (k = 3): **missed** | 0.86 | 0.45: met | 0.39 | 1.18: met | "
+    "1.36 | 0.26 | 1.36 | 0.61 |",
+    "| ff_hot | 5 uA | 0.15 (k = 7): **missed** | 0.0044 (k = 14): met | 0.72 | 0.5: met | 0.33 | 1.2: met | "
+    "1.25 | 0.18 | 1.22 | 0.47 |",
+    "| ff_hot | 20 uA | 0.054 (k = 14): met | 0.0034 (k = 14): met | 0.73 | 0.52: met | 0.34 | 1.32: **missed** | "
+    "1.3 | 0.19 | 1.23 | 0.48 |",
+    "- Largest keeper current: 0.2477 % at tt, 5 uA, comparator 0, **missed**.",
+    "- Largest clamp current: 0.012 LSB at ss_cold, 20 uA, comparator 3, **missed**.",
+    "- Least margin of K over the sink edge + 50 mV: -20 mV at ss_cold, 5 uA, **missed**.",
+    "- Least margin of H under the copy edge - 50 mV: -20 mV at ff_hot, 20 uA, **missed**.",
+]
+# The fall runs of the case (fall/C_I/spec/fall/C_iref_I/run.log.in, self-written): every
+# comparator 0 released, ss_cold 5 uA the slowest at 5 uA (412.3 ns, missed); the tt runs'
+# cells are the whole run's, ss_cold 20 uA's array is its schematic, the rest not recorded.
+FALL_KNOWN = [
+    "| tt | 5 uA | 248.8 | met | 0.04108 | extracted (dietra_array) |",
+    "| tt | 20 uA | 120.5 | - (none) | 0.0301 | extracted (dietra_array) |",
+    "| ss_cold | 5 uA | 412.3 | **missed** | 0.05 | not recorded in the run |",
+    "| ss_cold | 20 uA | 150.2 | - (none) | 0.035 | schematic |",
+    "| ff_hot | 5 uA | 359.1 | met | 0.0412 | not recorded in the run |",
+    "- Slowest release at 5 uA: 412.3 ns at ss_cold, **missed**.",
+]
+KEEPER_LOG = "keeper/{}/spec/keeper/{}/run.log"
+FALL_LOG = "fall/{}/spec/fall/{}/run.log"
+
+
+def keeper_log(corner, iref):
+    return KEEPER_LOG.format(f"{corner}_{iref}", f"{corner}_iref_{iref}")
+
+
+def fall_log(corner, iref):
+    return FALL_LOG.format(f"{corner}_{iref}", f"{corner}_iref_{iref}")
+
 
 # Lines the case's datasheet must hold, whole.
 KNOWN = [
@@ -62,9 +113,17 @@ KNOWN = [
     "- `signoff run signoff/case_array.toml`: SIGNOFF PASS.",
     "From the array configuration's report of the run: area 110697 um2, extracted wiring 14192 fF; "
     "DRC pass, LVS pass, extraction pass.",
-]
+] + KEEPER_KNOWN + FALL_KNOWN
 # Words the datasheet must hold within a paragraph.
 SNIPPETS = [
+    "(make datasheet-wake), not part of the whole run; run logs dated 2026-01-01 (UTC",
+    "--out keeper/C_I`), not part of the whole run; run logs dated 2026-01-02 (UTC",
+    "where the whole run simulated dietra_array extracted by Magic.",
+    "equal at tt, 5 uA; other than the whole run's at tt, 20 uA (dietra_input); not compared, the "
+    "whole run having recorded no cells at that corner, at ss_cold, 5 uA; not recorded (no "
+    "cells.spice) at ss_cold, 20 uA; ff_hot, 5 uA; ff_hot, 20 uA.",
+    "--out fall/C_I`, the extracted array unless FALL_FLAGS=--schematic), not part of the whole run; "
+    "run logs dated 2026-01-03 to 2026-01-04 (UTC",
     "Netlists: the cells of the runs at tt, 5 uA equal those of the whole run's benches; the others differ.",
     "whole sign-off run of commit abc1234, 2026-01-01",
     "GENERATED by scripts/datasheet.py",
@@ -72,12 +131,22 @@ SNIPPETS = [
 
 
 
+# The days the case's bench runs are dated (their run logs' modification times, UTC, set in
+# the copy: a checkout's times are the checkout's): the fall run at ff_hot, 20 uA a day later.
+RUN_DAYS = {"wake": "2026-01-01", "keeper": "2026-01-02", "fall": "2026-01-03",
+            "fall/ff_hot_20u": "2026-01-04"}
+
+
 def copy_case(folder):
     """The case tree into folder; its run logs are kept as run.log.in (no build output in
-    git) and get their real name, run.log, in the copy."""
+    git) and get their real name, run.log, in the copy, with the times of RUN_DAYS."""
     shutil.copytree(CASE, folder)
     for path in list(Path(folder).rglob("*.log.in")):
         path.rename(path.with_name(path.name[:-len(".in")]))
+    for prefix, day in sorted(RUN_DAYS.items()):   # the longer prefix last
+        stamp = datetime.datetime.fromisoformat(f"{day}T12:00:00+00:00").timestamp()
+        for path in (Path(folder) / prefix).rglob("run.log"):
+            os.utime(path, (stamp, stamp))
 
 def generate(change=None):
     """Copies the case, applies change(folder), runs the generator: (exit code, text or None, stderr)."""
@@ -104,6 +173,32 @@ def edit(path, old, new):
 
 def remove(path):
     return lambda folder: (folder / path).unlink()
+
+
+def remove_tree(path):
+    return lambda folder: shutil.rmtree(folder / path)
+
+
+def edits(*changes):
+    def change(folder):
+        for one in changes:
+            one(folder)
+    return change
+
+
+def check_lines(change, lines):
+    """The case with change(folder): the datasheet is written and holds lines, whole."""
+    code, text, err = generate(change)
+    if code != 0 or text is None:
+        return False, f"exit {code}: {err}"
+    missing = [line for line in lines if line not in text.splitlines()]
+    if missing:
+        return False, "missing or different: " + " || ".join(missing)
+    return True, f"{len(lines)} known lines"
+
+
+NOT_RELEASED_LINE = ("fall_ns not printed: T[0] did not fall after the step (comparator 0 not released "
+                     "by the run's end)")
 
 
 def reverse_values(folder):
@@ -265,6 +360,64 @@ TESTS = {
                                             "a step run's log is missing"),
     "report_garbled": lambda: check_fails(edit("run/case_array/report.json", '"verdict"', '"verdict'),
                                           "the array's report.json is not JSON"),
+    # the keeper and fall benches' runs (no row)
+    "keeper_worst_last": lambda: check_lines(
+        edits(edit(keeper_log("ff_hot", "20u"), "keeper_pct_14 = 5.4000000000e-02", "keeper_pct_14 = 3.0e-01"),
+              edit(keeper_log("ff_hot", "20u"), "keeper_pct_max = 5.4000000000e-02", "keeper_pct_max = 3.0e-01")),
+        ["| ff_hot | 20 uA | 0.3 (k = 14): **missed** | 0.0034 (k = 14): met | 0.73 | 0.52: met | 0.34 | "
+         "1.32: **missed** | 1.3 | 0.19 | 1.23 | 0.48 |",
+         "- Largest keeper current: 0.3 % at ff_hot, 20 uA, comparator 14, **missed**."]),
+    "keeper_all_met": lambda: check_lines(
+        edits(edit(keeper_log("tt", "5u"), "keeper_pct_0 = 2.4770000000e-01", "keeper_pct_0 = 1.0e-01"),
+              edit(keeper_log("tt", "5u"), "keeper_pct_max = 2.4770000000e-01", "keeper_pct_max = 1.0e-01"),
+              edit(keeper_log("ff_hot", "5u"), "keeper_pct_7 = 1.5000000000e-01", "keeper_pct_7 = 7.0e-02"),
+              edit(keeper_log("ff_hot", "5u"), "keeper_pct_max = 1.5000000000e-01", "keeper_pct_max = 8.4e-02")),
+        ["- Largest keeper current: 0.1 % at tt, 5 uA, comparator 0, met.",
+         "| ff_hot | 5 uA | 0.084 (k = 14): met | 0.0044 (k = 14): met | 0.72 | 0.5: met | 0.33 | 1.2: met | "
+         "1.25 | 0.18 | 1.22 | 0.47 |"]),
+    "fall_not_released": lambda: check_lines(
+        edit(fall_log("ff_hot", "5u"), "fall_ns = 3.5910000000e+02", NOT_RELEASED_LINE),
+        ["| ff_hot | 5 uA | not released | **missed** | 0.0412 | not recorded in the run |",
+         "- Slowest release at 5 uA: not released at ff_hot, **missed**."]),
+    "fall_not_released_quoted": lambda: check_lines(
+        edit(fall_log("ff_hot", "5u"), "fall_ns = 3.5910000000e+02", f'"{NOT_RELEASED_LINE}"'),
+        ["| ff_hot | 5 uA | not released | **missed** | 0.0412 | not recorded in the run |"]),
+    "fall_slowest_first": lambda: check_lines(
+        edit(fall_log("tt", "5u"), "fall_ns = 2.4880000000e+02", "fall_ns = 5.0e+02"),
+        ["| tt | 5 uA | 500 | **missed** | 0.04108 | extracted (dietra_array) |",
+         "- Slowest release at 5 uA: 500 ns at tt, **missed**."]),
+    "keeper_array_in_cells": lambda: check_fails(
+        edit("keeper/tt_5u/spec/keeper/tt_iref_5u/cells.spice", "* dietra_input\n",
+             "* dietra_array, extracted by Magic\n.subckt dietra_array A\n.ends\n* dietra_input\n"),
+        "a keeper run simulated dietra_array, not the ammeter copy"),
+    "keeper_folder_missing": lambda: check_fails(remove_tree("keeper"), "the keeper runs' folder is missing"),
+    "keeper_run_missing": lambda: check_fails(remove(keeper_log("ss_cold", "20u")),
+                                              "the keeper run at ss_cold, 20 uA is missing"),
+    "keeper_without_figure": lambda: check_fails(edit(keeper_log("tt", "5u"), "vh_v = ", "vh = "),
+                                                 "a keeper log holds no vh_v"),
+    "keeper_number_garbled": lambda: check_fails(
+        edit(keeper_log("tt", "20u"), "keeper_pct_3 = 2.3000000000e-02", "keeper_pct_3 = 2.3000000000e-0z"),
+        "a keeper figure is not a number"),
+    "keeper_number_nan": lambda: check_fails(
+        edit(keeper_log("ff_hot", "5u"), "clamp_lsb_2 = 3.2000000000e-03", "clamp_lsb_2 = nan"),
+        "a keeper figure is nan"),
+    "keeper_max_not_largest": lambda: check_fails(
+        edit(keeper_log("tt", "20u"), "keeper_pct_max = 8.0000000000e-02", "keeper_pct_max = 7.0000000000e-02"),
+        "keeper_pct_max is not the largest keeper_pct_k"),
+    "fall_folder_missing": lambda: check_fails(remove_tree("fall"), "the fall runs' folder is missing"),
+    "fall_run_missing": lambda: check_fails(remove(fall_log("ff_hot", "20u")),
+                                            "the fall run at ff_hot, 20 uA is missing"),
+    "fall_number_garbled": lambda: check_fails(
+        edit(fall_log("tt", "5u"), "y0_swing_v = 4.1080000000e-02", "y0_swing_v = 4.10.8e-02"),
+        "y0_swing_v is not a number"),
+    "fall_without_y0_swing": lambda: check_fails(edit(fall_log("tt", "20u"), "y0_swing_v = ", "y0_swing = "),
+                                                 "a fall log holds no y0_swing_v"),
+    "fall_silent": lambda: check_fails(edit(fall_log("ss_cold", "5u"), "fall_ns = 4.1230000000e+02", ""),
+                                       "a fall log holds neither fall_ns nor the not-released line"),
+    "fall_t0_not_high": lambda: check_fails(
+        edit(fall_log("ss_cold", "5u"), "fall_ns = 4.1230000000e+02",
+             "fall_ns not printed: T[0] was not high at the step"),
+        "T[0] was not high at the step (no release to time)"),
     "crossings_garbled": lambda: check_fails(edit("doc/crossings.md", "v_anode = 0.67", "v_anode 0.67"),
                                              "a crossings line is garbled"),
 }

@@ -7,12 +7,11 @@ E {}
 T {dietra_gain: two CMOS inverters after comparator node C[k]} 60 -560 0 0 0.4 0.4 {}
 T {IN = C[k] (copy drain against sink group k), OUT = T[k] to the encoder's thermometer register.
 INV1 is the decision stage; INV2 restores the edge and drives the flop input.} 60 -520 0 0 0.25 0.25 {}
-T {P1: W=3 L=0.15 nf=1 (revision 2): VM high enough that
-the sink cascode is saturated at the trip (X = XR, keeper off, R18),
-below the copy cascode's edge} 430 -345 0 0 0.25 0.25 {layer=4}
-T {N1: W=1 L=0.15 nf=1, minimum size:
-INV1's gate is part of the C[k] load
-(C[k] budget 120 fF)} 430 -140 0 0 0.25 0.25 {layer=4}
+T {P1: W=1 L=0.15 nf=1 (revision 3): with N1 at 2 um, VM 0.71 .. 0.83 V,
+the middle of the window between the keep level K and the clamp level H;
+the array's replica (MRP, MRN) copies P1 and N1} 430 -345 0 0 0.25 0.25 {layer=4}
+T {N1: W=2 L=0.15 nf=1, twice P1 for a low VM
+(R27, R28); its gate is part of the C[k] load} 430 -140 0 0 0.25 0.25 {layer=4}
 T {P2: W=2 L=0.15 nf=1, 2 x N2 to offset
 hole mobility: near-equal T[k] edges} 930 -345 0 0 0.25 0.25 {layer=4}
 T {N2: W=1 L=0.15 nf=1, minimum size:
@@ -61,7 +60,7 @@ C {opin.sym} 1100 -200 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {iopin.sym} 100 -400 0 1 {name=p3 lab=VDD sim_pinnumber=3}
 C {iopin.sym} 100 0 0 1 {name=p4 lab=VSS sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=P1
-W=3
+W=1
 L=0.15
 nf=1
 mult=1
@@ -75,7 +74,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=N1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1

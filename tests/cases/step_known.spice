@@ -3,7 +3,8 @@
 * 7 switches at 3.0605 us (t_vm 110.375 ns) and T7 rises last, so lead_ns = 39.5; NB bumps
 * by 3 mV (dv_nb_mv 3); PB reaches 63 % of its move 12.64 ns after the pin current does
 * (t_pb_ns) and rebounds 5 mV (dv_pb_mv 5); X[7] makes 90 % of its rise 16.5 ns after
-* t_cross; CODE reads 8 at the first edge and 5 at the second (bit order: a swap reads 1, 10).
+* t_cross and swings 350 mV between the step and the edge (x7_swing_mv); CODE reads 8 at
+* the first edge and 5 at the second (bit order: a swap reads 1, 10).
 * Self-written input for benches/step_measure.inc: ideal sources, no circuit, no kit models.
 VHALF vhalf 0 0.9
 VPH ph 0 PWL(0 4 2.95u 4 2.951u 8 3.15u 8 3.151u 4)
@@ -18,7 +19,11 @@ VT6 t6 0 PWL(0 0 3.02u 0 3.021u 1.8)
 VT7 t7 0 PWL(0 0 3.06u 0 3.061u 1.8)
 VNB nb 0 PWL(0 0.6 2.98u 0.6 3.0u 0.603 3.02u 0.6)
 VPB pb 0 PWL(0 1.2 2.95u 1.2 3.04u 1.05 3.05u 1.055 3.10u 1.0)
-VX7 x7 0 PWL(0 0.3 3.0u 0.3 3.06u 0.6)
+* X[7]: 0.6 V up and back at 1 us and 1.2 V at 3.2 us, both outside the step-to-edge window;
+* inside it a 50 mV dip (2.96 to 2.98 us) then the rise to 0.6 V: x7_swing_mv = 350 (the end
+* minus the start would read 300, the whole run 900)
+VX7 x7 0 PWL(0 0.3 1u 0.3 1.01u 0.9 1.5u 0.9 1.51u 0.3 2.96u 0.3 2.97u 0.25 2.98u 0.3 3.0u 0.3 3.06u 0.6
++ 3.15u 0.6 3.2u 1.2)
 VC0 c0 0 PWL(0 0 3.32u 0 3.321u 1.8)
 VC1 c1 0 0
 VC2 c2 0 PWL(0 0 3.32u 0 3.321u 1.8)

@@ -1,6 +1,7 @@
 * Test case step_no_switch: comparator 7 never switches (INV1 output and T7 stay put) and
-* CODE reads 7 at the first edge: code must be printed as 7, and lead_ns, t_vm_ns and
-* x7_rise_ns must not be printed.
+* CODE reads 7 at the first edge: code must be printed as 7, and lead_ns and t_vm_ns
+* must not be printed; x7_swing_mv (300 mV, X[7] from 0.3 to 0.6 V between the step
+* and the edge) rests on no comparator and is printed.
 * Self-written input for benches/step_measure.inc: ideal sources, no circuit, no kit models.
 VHALF vhalf 0 0.9
 VPH ph 0 PWL(0 4 2.95u 4 2.951u 8 3.15u 8 3.151u 4)

@@ -1,0 +1,4 @@
+* The cells of bench fall
+* dietra_array
+.subckt dietra_array A
+.ends

@@ -347,3 +347,97 @@ written after the transient, run by `ngspice -b` on one thread, five or six at o
     fault too", since step_code reads 7 at ff_hot, 5 uA (pending). Fix: the project row
     step_code_tt (the step at tt, both I_REF, as function_tt is the staircase's), met without
     the fault; F1 reruns its two step runs and reads 7 at both I_REF.
+
+## Revision 3: the comparator node clamped on both sides
+
+Runs: a scratch DC deck of dietra_core (schematic array from scripts/gen_array.py, an
+ammeter in each keeper's and clamp's drain, the input from an ideal current source swept
+0 .. 16.2 LSB in 0.02 LSB steps, the kit's combined models at tt / 1.8 V / 27 C, ss / 1.62 V /
+-40 C and ff / 1.98 V / 125 C, no passive corners), 11 s a corner (build/scratch/, not
+committed); then `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I --samples 0
+--schematic` while the array was being redrawn, and the same on the extracted array after.
+"Trip" is C[k] = VM; T_k in LSB of I_REF.
+
+34. **Revision 3 as built.** Keeper MK[k] (nfet_01v8, 4 um per unit, L = 1 um) from VDD to
+    C[k]; high clamp MH[k] (pfet_01v8_lvt 20 / 2 um, bulk on C[k]) from C[k] to its limit
+    source ML[k] (0.75 LSB, line VL from its own diode); the pedestal P = 0.5 LSB (one unit in
+    every group, MNPD one unit); the group cascodes sized per unit including the pedestal's.
+    X[k] comes down from 0.55 .. 0.76 V (revision 2's XR) to 0.21 .. 0.30 V: XR = NB -
+    Vgs(MXF), MXF a 40 / 1 um lvt follower at I_REF/2 under the pin's own unit Vgs, so X
+    sits at Vdsat(unit) + 40 .. 100 mV (BSIM's vdsat of a unit: 0.09 .. 0.27 V). K and H are
+    tied to a replica of INV1 (MRP, MRN: its two devices, input and output tied, node VM):
+    VK = VM + Vgs(MKD), MKD 160 / 1 um at I_REF/190, so every keeper at the trip carries
+    MKD's current density; VH = VM - Vsg(MHD), MHD twice a clamp at I_REF/100, so every
+    clamp at the trip carries I_REF/200. Since VM, K and H come from one inverter at the
+    same supply, VM's drift with VDD (R28) moves all three together. INV1 is P1 1 / 0.15,
+    N1 2 / 0.15 um (revision 2: 3 and 1 um): VM 0.71 / 0.78 / 0.83 V at ss_cold / tt /
+    ff_hot (0.75 / 0.89 / 1.05 V before), the lowest that a minimum-length inverter gives
+    (P1 1, N1 1: 0.73 / 0.84 / 0.91 V); lower is what the keeper side needs (K >= X +
+    Vdsat(cascode) + 50 mV) while H stays under the copy cascode's edge.
+    DC figures, k = 14 (7 where named): keeper at the trip 0.035 .. 0.045 % of its group
+    (R18: 0.1 %; revision 2 up to 2.7 % at ss_cold, 20 uA), clamp at the trip 0.0075 ..
+    0.0125 LSB; VM - K at the largest deficit (group 14 in the dark) 0.25 .. 0.37 V; H at
+    T_7 + 0.55 LSB 0.99 (ss_cold, 20 uA) .. 1.24 V (ff_hot, 20 uA). The bench figures are in
+    the notes below and in the datasheet.
+35. **An lvt PMOS at ff_hot conducts with its gate at its source.** First clamp: pfet_01v8_lvt
+    14 / 0.35 um, bulk on VDD. Scratch DC of one device, source at 0.85 V, drain at 0 V: with
+    the bulk on VDD, the gate needs 0.09 V for 1 uA at ss_cold (W/L 8), so VH = VM - Vsg
+    would sit under ground at ss_cold (VM 0.71 V): the bulk must sit on the source (e per
+    nU_T, not e per U_T, R28). With the bulk on the source, at ff_hot and L = 0.35 um the
+    device carries 3 uA (W = 10 um) at Vsg = 0 and Vsd = 0.8 V; at L = 1 um 42 nA, at
+    L = 2 um 15 nA. In the array (L = 0.35 um) clamp 0 leaked 0.66 LSB at the trip at ff_hot,
+    5 uA, since the replica diode MHD sits at Vsd = Vsg (near 0 there) while the clamp sits
+    at Vsd = VM. Fix: the clamp at L = 2 um, 20 um wide: 0.0125 LSB at ff_hot, 5 uA (budget
+    0.01 LSB, an offset on every T_k alike), 0.0075 .. 0.0098 LSB elsewhere. Wider or
+    shorter clamps (60 / 2, 30 / 1, 60 / 1 um) bring H at T_7 + 0.55 LSB down by 0.09 ..
+    0.14 V at ff_hot, 20 uA but leak 0.024, 0.032 and 0.056 LSB at ff_hot, 5 uA: not taken.
+36. **The window at ff_hot, 20 uA is 0.67 V and needs about 0.7 V.** Between the sink
+    cascode's edge (X + Vdsat(MC), 0.47 V) and the copy cascode's (Y - Vdsat(CC), 1.14 V)
+    there sit the keeper's span from the largest deficit to the trip (VM - K = 0.37 V, the
+    keeper of group 14 at 290 uA in moderate inversion) and the clamp's span from the trip
+    to a 0.5 LSB surplus (0.3 V at 10 uA, moderate inversion too). The staircase's levels
+    sit 0.5 LSB above the ideal threshold under them, but T_k reads up to 2 % low at ff_hot
+    (gain_error), so the comparator under a level sees up to 0.8 LSB of surplus at k = 14:
+    more than I_LIM, and its C[k] rises towards VDD as in revision 2. Where it matters, the
+    fall into the lowest code, the surplus is 0.58 LSB at ff_hot, 5 uA (T_0 = 0.42 LSB) and
+    the clamp holds it (fall bench). MBP3 at I_REF/190 (from I_REF/95) halved the keepers'
+    share at the trip (0.1 -> 0.05 % at k = 14, tt, 5 uA) at the cost of 24 mV of K: K at the
+    largest deficit then sits 5 mV under the sink cascode's edge at ff_hot, 20 uA (group 14
+    in the dark; the step's group 7 starts at 3.5 LSB of deficit, K about 0.06 V higher).
+37. **X[7] still follows C[7] by about 1/56 (x7_swing_mv 11 .. 14 mV against 10).** Step
+    bench (schematic, 5 uA): 11.05 mV at tt, 13.8 mV at ff_hot while C[7] swings 0.63 V
+    from K to H. Group cascodes at 3 / 0.75 um per unit (from 2 / 0.5) gave 12.0 and 15.0 mV
+    and cost 4 ns of lead at both corners; taken back. The swing moves X's charge (about
+    1.3 pF x 14 mV, 18 fC), 7 ns of a 0.5 LSB overdrive at 5 uA, against revision 2's 0.3 V.
+38. **gain_error, attempt 5: longer input self-cascodes.** The scratch DC deck's thresholds
+    (T_14 - T_0)/14 against 1: revision 3 as built -2.36 / -1.08 / +0.85 / -1.93 % (ff_hot
+    5 uA / tt 5 uA / ss_cold 20 uA / ff_hot 20 uA). MNIC and MNMC at L = 0.5 um (from
+    0.25), W = 400 um: -1.49 / -0.56 / +0.41 / -1.01 %, but their drains double PB's load:
+    step at ff_hot, 5 uA lead 41.9 -> 19.1 ns (t_pb 35 -> 49 ns), under the 30 ns budget.
+    L = 0.5 um at W = 200 um: -1.75 / -0.68 / +0.51 / -1.36 %, lead 33.4 ns (schematic; the
+    drawn array costs about 10 ns more). L = 0.35 um: -1.86 / -0.76 / +0.57 / -1.43 %. Copy
+    cascodes at L = 2 um (from 1): -2.86 / -1.16 / +0.93 / -2.91 %, worse (the MPD cascode
+    sits deeper in triode). None taken: the row needs -0.5 .. 0.5 % at ff_hot, where the
+    copy side alone (copy against MPD at unequal Vsd, note 14) holds more than 1 %.
+39. **What each mirror pair costs gain_sigma, and what halving it would cost (R29).** A
+    scratch Monte-Carlo of the DC deck (tt_mm models, 32 fixed seeds, tt, 5 uA, the gain
+    error (T_14 - T_0)/14 - 1 of each sample; revision 3 schematic), with one pair at a time
+    at four times its gate area (W and L doubled, W/L kept): sample sigma 1.57 % as built,
+    1.01 % with MNI and MNM at 200 / 1 um, 1.43 % with the units (and MNR) at 16 / 10 um,
+    1.51 % with the copies and MPD's fingers at 400 / 6 um. Each pair's share s follows from
+    sigma^2 - sigma_4x^2 = 3/4 s^2 (32 samples: each sigma within about 13 %):
+
+    | Pair (as built) | Share | 4 x area to halve it: anode pole at 0.25 LSB + P (107 ns now, budget 130 ns) | P | PB's lag, step's lead at ff_hot, 5 uA | Fall | Power at 16 LSB, 20 uA (9.77 mW) | Area |
+    |---|---|---|---|---|---|---|---|
+    | MNI : MNM (100 / 0.5 um, 8 x) | 1.39 % | 9 gates on ANODE at 4 x: +2.6 pF in weak inversion, up to +9 pF in strong: 140 .. 200 ns | 0.7 .. 1.0 LSB to hold 130 ns | MNM's drains on PB twice as wide; note 22 (2 x area): lead -12 ns | slower unless P rises | +0.25 .. 0.6 mW: 10.0 .. 10.4 mW, the row lost | +0.01 mm2 |
+    | MNR : unit (8 / 5 um) | 0.74 % | none (no signal pole: X holds still in revision 3) | none | none | none | none | unit array 4 x: the block about 2 x (0.12 -> about 0.25 mm2) |
+    | copy : MPD (200 / 3 um lvt) | 0.49 % | none | none | PB carries 23 gates of 600 um2: t_pb 36 -> about 140 ns, the step lost | slower (PB) | none | +0.04 mm2 |
+
+    Units alone (the pair with no signal pole, first in line) buy 1.57 -> 1.43 % for twice the
+    block's area; with the input pair at 4 x as well the estimate is 0.85 % (the row met) but
+    the pedestal that keeps the anode pole within 130 ns then costs the power row. Lower gm/I
+    at the same area (MNI and MNM at W/L 50 or 12.5 instead of 200) trades the same way:
+    note 22's twice-the-area, half-W/L input (1.07 % in revision 2) cost 12 ns of step lead,
+    and a W/L of 12.5 puts V(ANODE) near 1.1 V at ss_cold, 320 uA. Not taken in revision 3:
+    gain_sigma stays open with its figure (signoff/pending), priced here; the unit array at
+    4 x is the first step if a later revision spends area.
