@@ -40,11 +40,13 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 .control
 save v(code0) v(code1) v(code2) v(code3) v(vhalf) i(vam) v(t7ref) v(iref) v(ph)
 + v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xcore.pb) v(xdut.xcore.xg7.mid) v(xdut.xcore.xar.x7)
-* TRTOL 1: at the default (7) the kit flops can miss a clock edge (doc/design_notes.md note 7),
-* and this bench reads one edge. KLU, the sparse solver for this circuit of some 2,400
+* Gear integration at the default TRTOL, as the staircase (notes 28 and 41): trapezoidal steps
+* at TRTOL 7 let the kit flops miss an edge (note 7); Gear latched what trapezoidal TRTOL 1
+* latched, and with revision 3's leads of 20 ns or more the 0.4 ns it moves the step's times
+* can no longer turn a code (note 30). KLU, the sparse solver for this circuit of some 2,400
 * devices, and TMAX 5 ns (R24, note 27): at tt, 5 uA (Yosys encoder netlist) every time
 * printed moved by 0.1 ns or less against KLU-less TMAX 2 ns, the codes not at all.
-option trtol=1
+option method=gear
 option klu
 tran 0.5n 3.4u 0 5n
 * the measurement (benches/step_measure.inc) reads these names

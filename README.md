@@ -8,14 +8,20 @@ its own group of half-LSB reference sinks. A pin-set reference current I_REF (5 
 is one LSB, so full scale is 80 to 320 uA. The thermometer code is retimed at 5 MS/s,
 bubble-corrected and encoded to 4 bits. There is no trim; the target is DNL within 0.5 LSB.
 
-What sets the circuit apart: every sink group sits under a cascode and a keeper, so its
-units stay saturated whichever way the comparator goes (no gate-charge kick onto the shared
-bias NB); the copies and the turnaround diode MPD sit under matched PMOS cascodes, so copy
-and MPD see one Vsd whatever the comparator node does; the input mirror runs 8:1 into MPD,
-with self-cascodes that hold the input diode and its mirror at equal Vds; and a 0.1 LSB
-pedestal, cancelled in every group, keeps the input path awake in the dark. Revision 2 (this
-state) has its comparator array drawn in Magic as a common-centroid unit array, checked by
-DRC and netgen LVS, and every row runs on its extracted netlist.
+What sets the circuit apart: every comparator node is clamped on both sides (revision 3),
+so that near its trip no device of the comparator leaves saturation and only the node itself
+swings. A keeper (drain VDD, source on the node) supplies a deficit and holds the node at
+its keep level K, above the sink cascode's edge; a current-limited high clamp (an lvt PMOS
+follower into its own 0.75 LSB limit source) takes a surplus and holds it at H, under the
+copy cascode's edge. Both are biased from a replica of the first gain inverter, so at the
+trip each carries a fixed share (a keeper 0.025 % of its group by design, a clamp 0.005 LSB)
+at every corner and supply. The sink groups' units and MNR sit under cascodes at one drain
+level, Vdsat(unit) + 50 mV, and never move, so NB sees no kick; the copies and the
+turnaround diode MPD sit under matched PMOS cascodes; the input mirror runs 8:1 into MPD,
+with self-cascodes; and a 0.5 LSB pedestal, cancelled in every group, keeps the input
+diode's pole within 130 ns at the lowest level. The comparator array is drawn in Magic as a
+common-centroid unit array, checked by DRC and netgen LVS, and every row runs on its
+extracted netlist.
 
 ## Block diagram
 
@@ -23,13 +29,16 @@ DRC and netgen LVS, and every row runs on its extracted netlist.
  SiPM anode (current in)
  ANODE ──┬── MNI/MNIC (diode, self-cascode)
    ▲     └── MNM/MNMC (8 x MNI) ── PB ─────────────────────────────────── (dietra_input)
-   └── 0.1 LSB pedestal (from NB)  │
+   └── 0.5 LSB pedestal (from NB)  │
  ---------------------------------- │ ------------------------------------ (dietra_array, drawn)
         MPD: 8 copy fingers under 8 cascodes (gate VCP), diode at PB
-        copy k (gate PB) ── cascode k (gate VCP) ── C[k] ──┐
-                                  sink cascode (gate VC) ──┤  X[k]: keeper (gate VK) feeds
- IREF ── MNR (2 units, cascoded, NB = IREF) ── NB ── 2k+1 half-LSB units + 0.1 LSB sink
-        bias from NB: VC (XR + cascode Vgs), VK (YR + keeper Vgs), VCP (VDD - lvt diode)
+        copy k (gate PB) ── Y[k] ── cascode k (gate VCP) ──┐
+                          high clamp MH[k] (gate VH) ──────┤── C[k]  (only C[k] swings)
+                          keeper MK[k] (gate VK, VDD) ─────┤
+                                sink cascode (gate VC) ────┘
+ IREF ── MNR (2 units, cascoded, NB = IREF) ── NB ── X[k]: 2k+1 half-LSB units + one pedestal unit
+        bias: VC from XR = NB - Vgs(MXF); VM from an INV1 replica; VK = VM + Vgs(MKD);
+        VH = VM - Vsg(MHD); VL (clamp limit, 0.75 LSB); VCP (VDD - lvt diode)
  ---------------------------------------------------------------------------------------
  C[k] ── INV1 ── INV2 ── T[k]    (k = 0..14; T[k] high when I_in > (k + 0.5) I_REF)
  CLK, RST_N ──► encoder: reset synchroniser; 15-flop thermometer register ─► 3-input-AND one-hot ─► ROM ─► CODE[3:0]
@@ -47,10 +56,13 @@ DRC and netgen LVS, and every row runs on its extracted netlist.
 | dietra | cells/dietra.spice | ANODE IREF CLK RST_N CODE0..CODE3 VDD VSS |
 | dietra_model | model/dietra_model.sv (real-number model; the encoder RTL inside) | real i_anode, i_ref; clk, rst_n; code[3:0] |
 
-The drawn array (332 x 333 um, 0.111 mm2; KLayout picture by `make layout-png`): two PMOS
-rows of copies and MPD fingers (top), their cascodes and the sink groups' cascodes and
-keepers (middle), the 18 x 18 unit array with its dummy ring under the bias-line MIM
-capacitors (bottom left), bias rows (bottom right).
+The drawn array (334.5 x 351.7 um, 0.118 mm2; KLayout picture by `make layout-png`): two
+PMOS rows of copies and MPD fingers (top), their cascodes, then a slot per sink group (from
+the bottom: its pedestal unit, its cascode, its keeper in two rows of fingers, the high
+clamp in its own n-well on C[k] beside its limit source, the copy cascode), the 18 x 18 unit
+array with its dummy ring under the bias-line MIM capacitors (bottom left), bias rows with
+the INV1 replica (bottom right). Each C[k] is one 30.9 um met2 wire; its extracted wiring
+is 34 .. 62 fF (k = 0 .. 14: the keeper's and the cascode's bars grow with the group).
 
 ![dietra_array layout](doc/dietra_array_layout.png)
 

@@ -441,3 +441,28 @@ committed); then `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I -
     and a W/L of 12.5 puts V(ANODE) near 1.1 V at ss_cold, 320 uA. Not taken in revision 3:
     gain_sigma stays open with its figure (signoff/pending), priced here; the unit array at
     4 x is the first step if a later revision spends area.
+40. **The drawn revision 3 (attempt at step_code and function with the clamped node).**
+    layout/dietra_array.tcl redrawn: 334.5 x 351.7 um (revision 2: 332 x 333 um); DRC clean
+    (KLayout and Magic), netgen LVS match (477 devices), extraction. C[k]'s extracted wiring
+    is 34 .. 62 fF against 17.5 .. 28.3 fF in revision 2: about 10 fF of it is each clamp's
+    own n-well on C[k] (its bulk, note 35), 14.5 fF the copy cascode's coupling as before,
+    the rest the keeper's and sink cascode's bars, which grow with the group, so the C[k]
+    wires are no longer within 20 % of each other (the wire itself is 30.9 um for every k).
+    Single runs on the extracted array (`signoff sim ... --samples 0`, 5 uA unless named):
+    step at ff_hot code 8, lead 34.8 ns (schematic 41.9 ns; revision 2 extracted -9.6 ns),
+    t_cross 53.7 ns, t_pb 35.7 ns, x7_swing 16.9 mV, NB kick 0.42 mV; at tt lead 48.9 ns;
+    at ff_hot, 20 uA lead 20.3 ns; step_mismatch at tt all 8 samples code 8 (leads 24.8 ..
+    52.9 ns; revision 2: one sample at -3.8 ns); the staircase at ff_hot 0 wrong codes
+    (revision 2: 2); the fall 1 -> 0.25 LSB releases comparator 0 after 359 ns at ff_hot and
+    249 ns at tt (revision 2: 924 and 649 ns), Y[0] moving 41 mV (revision 2: 0.47 V). The
+    whole run's figures are in the README and the datasheet.
+41. **The step back on Gear integration (R30: no CPU-minutes added).** Revision 3's extracted
+    array (clamps, limit sources, more fingers) made the clean-clone CI of commit dbd096c take
+    2,357 s (make test) against 2,145 s, with 296 run-minutes against about 288. The step kept
+    trapezoidal TRTOL 1 only because its code was a race at a lead near 0 (note 30); revision
+    3's leads are 20 ns or more at every corner and sample. Gear at the default TRTOL, extracted
+    array, against that CI's trapezoidal runs: tt 5 uA, ff_hot 5 uA, tt 20 uA, ss_cold 20 uA
+    read the same code and code_down, every time printed within 0.35 ns (lead 49.19 / 48.91,
+    35.05 / 34.80, 25.59 / 25.36, 26.57 / 26.23 ns), dv_nb and x7_swing within 0.01 mV;
+    75, 81, 75, 70 s a run on the idle machine (the CI's trapezoidal runs 130 .. 141 s beside
+    other runs; note 30: 71 against 107 s alone).
