@@ -5,17 +5,20 @@ The plan was reviewed five times before and during the work: R1 to R10 on the fi
 nothing simulated; C1 and C2, a second review of the plan; R11 to R21 on the first cut's
 runs and on revision 2 of the plan (the comparator's copy cascodes, keeper level, gain-error
 budget, N = 8, the drawn array); R22 to R26 on the whole run of revision 2 with the drawn
-array, and R27 to R30 on revision 3 of the plan (the comparator clamped on both sides, not
-built yet; CI time, the main job and the encoder's constraints, built). Each finding's failing case, severity, fix (or the reason
-for none), the test or run that answers it, and what that run showed. Corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs:
-``signoff sim signoff/dietra.toml BENCH --corner C --at iref=I`` and the whole
-``signoff run`` of both configurations on 2026-12-24 (`RUN` below: commit 09d1b0c, and
-commit c48d4eb, whose figures of the same circuit are equal; `RUN24`: commit 491a511, the
-clean-clone CI run with the routed encoder, the reset synchroniser and the cut step
-control), on the extracted array unless a row says schematic; crossings: ``make crossings``
-(schematic), doc/crossings.md.
-Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 33).
+array, and R27 to R30 on revision 3 of the plan (the comparator node clamped on both sides;
+CI time, the main job and the encoder's constraints). Revision 3 is built and drawn. Each
+finding's failing case, severity, fix (or the reason for none), the test or run that answers
+it, and what that run showed. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot
+(ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs: ``signoff sim signoff/dietra.toml BENCH
+--corner C --at iref=I`` and the whole ``signoff run`` of both configurations (`RUN` below:
+commit 09d1b0c, and commit c48d4eb, whose figures of the same circuit are equal; `RUN24`:
+commit 491a511, the clean-clone CI run with the routed encoder, the reset synchroniser and
+the cut step control, all revision 2, 2026-12-24; `RUN3`: commit 52606b5, the clean-clone CI
+run of revision 3, 2026-12-25), on the extracted array unless a row says schematic;
+``make keeper`` and ``make fall`` (the keeper bench on its schematic ammeter copy, the fall
+bench on the extracted array, commit dbd096c's circuit, 2026-12-25); crossings: ``make
+crossings``, doc/crossings.md (the same day).
+Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 41).
 
 Severity: *high* breaks a binding row at some corner; *medium* eats a budget or a project
 row; *low* a figure or a check of the process.
@@ -40,7 +43,9 @@ row; *low* a figure or a check of the process.
        design notes 8, 10, 15)
      - step bench: dv_nb_mv, dv_pb_mv, lead_ns, 4 -> 8 and 8 -> 4, both I_REF, every corner;
        ramp: extra_crossings
-     - Extracted array, RUN: dv_nb 0.77 / 0.90 mV at tt, 0.54 / 0.55 mV at ss_cold, 1.63 / 2.18 mV at ff_hot (5 / 20 uA; budget about 1.1 / 1.9 mV, so ff_hot misses it); dv_pb 0 mV at every corner; code 8 except ff_hot, 5 uA (7); extra_crossings 0 in all 48 ramp samples
+     - Extracted array, RUN: dv_nb 0.77 / 0.90 mV at tt, 0.54 / 0.55 mV at ss_cold, 1.63 / 2.18 mV at ff_hot (5 / 20 uA; budget about 1.1 / 1.9 mV, so ff_hot misses it); dv_pb 0 mV at every corner; code 8 except ff_hot, 5 uA (7); extra_crossings 0 in all 48 ramp samples. RUN3 (revision 3,
+       the keeper on C[k], X[k] still): dv_nb 0.29 / 0.45 mV (tt), 0.23 / 0.37 (ss_cold), 0.42 /
+       0.76 (ff_hot), within budget at every corner; code 8 everywhere. Met
    * - R2
      - Copy area against the PB pole: PB carries 20 to 30 pF, tau 45 to 106 ns
      - high
@@ -53,7 +58,7 @@ row; *low* a figure or a check of the process.
      - One charge budget for the step; MNI in weak inversion; C[k] without the copy's drain
        (copy cascodes, R11); INV1's trip raised for the keeper (note 17)
      - step bench: t_cross_ns, t_vm_ns, lead_ns; the crossings' step runs
-     - RUN: t_cross 49.3 / 31.3 ns (tt), 45.7 / 30.4 (ss_cold), 55.9 / 32.8 (ff_hot); t_vm 130 / 60, 103 / 42, 159 / 71 ns; lead 19.3 / 19.7, 44.8 / 35.7, -9.6 / 8.3 ns. The budget holds but at ff_hot, 5 uA (row step_code, pending)
+     - RUN: t_cross 49.3 / 31.3 ns (tt), 45.7 / 30.4 (ss_cold), 55.9 / 32.8 (ff_hot); t_vm 130 / 60, 103 / 42, 159 / 71 ns; lead 19.3 / 19.7, 44.8 / 35.7, -9.6 / 8.3 ns. The budget holds but at ff_hot, 5 uA (row step_code, pending). RUN3: t_cross 47.3 / 30.7 ns (tt), 43.8 / 29.9 (ss_cold), 53.4 / 32.0 (ff_hot); t_vm 100 / 54, 90 / 52, 115 / 59 ns; lead 49.2 / 25.6, 57.6 / 26.6, 35.1 / 20.5 ns: met at every corner
    * - R4
      - A 1 MOhm beside the I_REF source steals 7 to 15 % at 5 uA
      - high
@@ -116,10 +121,12 @@ row; *low* a figure or a check of the process.
    * - R12
      - A fast falling input (8 -> 4 LSB) reads one code high
      - low
-     - None: a keeper that keeps the copies saturated costs about 11.5 mW at full scale
-       against the 10 mW row. Stated as a datasheet figure (code_down)
+     - Revision 2: none (a keeper on the copies would cost about 11.5 mW). Revision 3's high
+       clamp holds a surplus up to 0.75 LSB; comparator 4's surplus at 8 LSB is 3.5 LSB, so
+       its copy still leaves triode. Stated as a datasheet figure (code_down)
      - step bench prints code_down at every corner, both I_REF
-     - code_down reads 5 at every corner and both I_REF (RUN)
+     - RUN3: code_down 4 at tt, 20 uA and at ss_cold (both I_REF), 5 at tt, 5 uA and at
+       ff_hot (revision 2: 5 everywhere)
    * - R13
      - MPD was not in the drawn array
      - medium
@@ -136,15 +143,18 @@ row; *low* a figure or a check of the process.
        ff_hot and the input mirror's ratio against the anode pole
      - project rows gain_error (every corner, both I_REF) and gain_sigma (8 samples);
        function at every corner; function_mismatch
-     - gain_error (no mismatch, RUN): -2.74 % at ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 (tt, 5 uA), -0.63 (tt, 20 uA), -0.26 (ss_cold, 5 uA, within); sigma of the 8 samples' gain error 0.87 % (tt, 20 uA), 1.31 % (tt, 5 uA), 1.19 / 1.58 % (ss_cold, 20 / 5 uA), 0.69 / 1.04 % (ff_hot, 20 / 5 uA); function reads 2 wrong codes at ff_hot, 5 uA (note 19), 0 elsewhere; function_mismatch 0 in 8 samples
+     - gain_error (no mismatch, RUN): -2.74 % at ff_hot, 5 uA; -2.57 (ff_hot, 20 uA), -1.65 (ss_cold, 20 uA), -1.14 (tt, 5 uA), -0.63 (tt, 20 uA), -0.26 (ss_cold, 5 uA, within); sigma of the 8 samples' gain error 0.87 % (tt, 20 uA), 1.31 % (tt, 5 uA), 1.19 / 1.58 % (ss_cold, 20 / 5 uA), 0.69 / 1.04 % (ff_hot, 20 / 5 uA); function reads 2 wrong codes at ff_hot, 5 uA (note 19), 0 elsewhere; function_mismatch 0 in 8 samples. RUN3 (revision 3): gain_error -2.84 % (ff_hot, 5 uA), -2.54 (ff_hot, 20 uA), -1.24 (tt, 5 uA), -0.49 (tt, 20 uA), -0.23 (ss_cold, 5 uA), +0.53 (ss_cold, 20 uA; the keeper's share there is gone, R18); sigma 1.57 / 1.00 % (tt, 5 / 20 uA), 1.88 / 1.22 (ss_cold), 1.26 / 0.80 (ff_hot); attempt of note 38; function 0 wrong codes everywhere. Still missed (pending)
    * - R15
      - The crossings were in no configuration
      - medium
      - crossings/dietra_crossings.toml (outside signoff/), make crossings
-     - doc/crossings.md (schematic)
-     - All anode and first-transition figures within their rows at the five crossings; the
-       step at ff, 1.62 V, 125 C, 5 uA reads 7 (lead -2.1 ns), listed with ff_hot's step
-       (note 20)
+     - doc/crossings.md (revision 2: schematic; revision 3: anode, first, step and fall on
+       the extracted array, the keeper bench on its schematic copy)
+     - Revision 2: all anode and first-transition figures within their rows at the five
+       crossings; the step at ff, 1.62 V, 125 C, 5 uA read 7 (lead -2.1 ns, note 20).
+       Revision 3 (make crossings, 2026-12-25): anode 0.675 .. 0.746 V, first transition
+       0.451 .. 0.487 LSB, every step 8 (leads 15.5 .. 65.2 ns), the fall 214 .. 348 ns at
+       5 uA; the window K .. H missed at 1.62 V, 125 C, 20 uA (R28). Met for every row
    * - R16
      - The review table was not where the specification puts it
      - low
@@ -157,25 +167,31 @@ row; *low* a figure or a check of the process.
      - N = 8 (MNM = 8 x MNI, MPD 8 fingers); the copy cascodes on their own bias line VCP
        add no gate to PB
      - step bench: t_pb_ns at every corner, both I_REF
-     - RUN: t_pb 27.5 / 12.5 ns (tt), 21.3 / 9.9 (ss_cold), 36.9 / 17.3 (ff_hot), against 15 / 8 ns budgeted and 34 / 17 ns measured on the first cut at tt: met at 20 uA but for ff_hot, over budget at 5 uA
+     - RUN: t_pb 27.5 / 12.5 ns (tt), 21.3 / 9.9 (ss_cold), 36.9 / 17.3 (ff_hot), against 15 / 8 ns budgeted and 34 / 17 ns measured on the first cut at tt: met at 20 uA but for ff_hot, over budget at 5 uA. RUN3: 27.0 / 12.4, 21.1 / 9.7, 36.0 / 17.2 ns, the same (PB's load unchanged); the step holds with it (R22)
    * - R18
      - A higher keep level leaves the keeper on at the trip
      - medium
-     - XR 0.29 to 0.31 V above YR at 125 C (7 nUt); INV1's trip raised so the sink cascode
-       saturates at the trip (note 17); MNR's drain held by MCR at the units' level
+     - Revision 2: XR above YR (note 23, missed at ss_cold, 20 uA by 16 x). Revision 3: the
+       keeper on C[k] with its gate from VM + Vgs(MKD), MKD (160 / 1 um at I_REF/190) at the
+       current density of a keeper at 0.025 % of its group, VM from an INV1 replica, so every
+       keeper at the trip (C[k] = VM) carries that share at every corner and supply (notes 34,
+       36); MNR's drain held by MCR at the units' level
      - keeper bench (make keeper: each keeper's current at its trip, three corners, both
-       I_REF, schematic)
-     - Keeper bench (measurement tested by tests/cases/keeper_*), schematic, every corner and
-       I_REF, keeper_pct_max: 0.17 / 0.33 % (tt, 5 / 20 uA), 0.31 / 2.69 % (ss_cold), 0.18 /
-       0.23 % (ff_hot); over the 0.1 % budget everywhere, by 16 x at ss_cold, 20 uA, where MKD
-       is in strong inversion at -40 C (note 23; a higher INV1 trip made it worse). Not met:
-       the keeper's share is the gain error at ss_cold, 20 uA (gain_error, pending)
+       I_REF, schematic ammeter copy)
+     - make keeper (revision 3), keeper_pct over (2k+1) I_REF/2, k = 14 / the largest (k = 0,
+       whose group also sinks the 0.5 LSB pedestal unit, so it is half that of its whole
+       group): 0.061 / 0.168 % (tt, 5 uA), 0.045 / 0.106 % (tt, 20 uA), 0.048 / 0.133 %
+       (ss_cold, 5 uA), 0.034 / 0.091 % (ss_cold, 20 uA), 0.082 / 0.192 % (ff_hot, 5 uA),
+       0.056 / 0.135 % (ff_hot, 20 uA); every k >= 4 within 0.1 % at every corner; over it:
+       k = 0 at five of the six pairs, k = 1 at tt and ff_hot, 5 uA, k = 2 and 3 at ff_hot,
+       5 uA (at most 0.00096 LSB on T_0). Revision 2: up to 2.69 %. Met for k >= 4; the low
+       groups' excess is stated, not fixed (a lower share costs K at ff_hot, 20 uA, note 36)
    * - R19
      - The gain sum left out T_14's own error
      - medium
      - Units 8 / 5 um (4 x the first cut's area, W/L kept)
      - gain_sigma, function_mismatch
-     - gain_sigma over 1.0 % at four of six corner and I_REF pairs (see R14); pending
+     - gain_sigma over 1.0 % at four of six corner and I_REF pairs (see R14); pending. RUN3: the same four (1.88 % at ss_cold, 5 uA); function_mismatch 0 in all 8 samples; the shares priced in note 39 (R29)
    * - R20
      - MNI:MNM's matching and the anode pole pull against each other
      - high
@@ -187,30 +203,40 @@ row; *low* a figure or a check of the process.
    * - R21
      - The step's budget left out X[7]'s rise
      - high
-     - Keeper replica at the largest density, half-width lvt sink cascodes tried and taken
-       back (ss_cold headroom, note 18)
-     - step bench prints x7_rise_ns
-     - RUN: x7_rise 66 / 24 ns (tt), 49 / 9 (ss_cold), 83 / 33 (ff_hot); the largest term of the step at 5 uA (note 18)
+     - Revision 2: keeper replica at the largest density, half-width lvt sink cascodes tried
+       and taken back (note 18). Revision 3: X[7] no longer rises (R22); the step prints
+       x7_swing_mv in place of x7_rise_ns, which means nothing once X holds still
+     - step bench (x7_swing_mv)
+     - RUN: x7_rise 66 / 24 ns (tt), 49 / 9 (ss_cold), 83 / 33 (ff_hot). RUN3: X[7] moves
+       9.2 .. 16.9 mV; the step's lead at ff_hot, 5 uA 35.1 ns (R22). Answered by R22
    * - R22
      - The comparator's charge sits on the wrong node: X[7] climbs 0.3 V through some 1.3 pF
        before C[7] moves (step_code at ff_hot, 5 uA reads 7; step_mismatch at tt, 5 uA)
      - high
-     - Revision 3: the keeper moves to C[k], the sink cascode stays saturated in both states
-       and only C[k] swings; the step prints x7_swing_mv
+     - Revision 3: the keeper moves to C[k] (drain VDD, source C[k]); the sink cascode stays
+       saturated in both states and only C[k] swings, from K to VM; the step prints
+       x7_swing_mv (notes 34, 37, 40)
      - step bench (x7_swing_mv, lead_ns, every corner); step_code, step_mismatch
-     - Revision 3, not built yet. RUN24 (revision 2): step_code reads 7 at ff_hot, 5 uA
-       (lead -9.5 ns, X[7]'s rise 82.7 ns of the 159 ns from the step to C[7] at VM), 8
-       elsewhere; step_mismatch 7 in sample 8 at tt, 5 uA (lead -3.8 ns); both pending
+     - RUN3: step_code 8 at every corner and I_REF, lead 49.2 / 25.6 ns (tt, 5 / 20 uA),
+       57.6 / 26.6 (ss_cold), 35.1 / 20.5 (ff_hot; budget 30 ns at 5 uA: met); step_mismatch 8
+       in all 16 samples (leads 25.4 .. 53.2 ns at 5 uA, 18.1 .. 28.0 at 20 uA); x7_swing
+       9.2 .. 16.9 mV (budget 10 mV: over by up to 6.9 mV at ff_hot, 20 uA; X[7] follows C[7]
+       by about 1/56 through the sink cascode, note 37), against revision 2's 0.3 V climb.
+       Met (rows); the swing budget missed, stated
    * - R23
      - The fall into the lowest code waits for copy 0 to leave triode (function at ff_hot,
        5 uA: 2 wrong codes)
      - high
-     - Revision 3: a current-limited high clamp on C[k] and a pedestal that keeps the input
-       diode's pole at 0.25 LSB within 130 ns; a fall bench (1 -> 0.25 LSB) as a make target
-     - fall bench at every corner (not built yet); function; the step's code_down
-     - Revision 3, not built yet. RUN24 (revision 2): function reads 2 wrong codes at
-       ff_hot, 5 uA (the fall into 0.25 LSB), 0 elsewhere; code_down 5 at every corner and
-       I_REF; pending
+     - Revision 3: a high clamp on C[k] (lvt PMOS 20 / 2 um, bulk on C[k], gate VH = VM -
+       Vsg(MHD)) into its own limit source (0.75 LSB, line VL), so copy and cascode stay
+       saturated for a surplus up to I_LIM; the pedestal P = 0.5 LSB (input diode's pole at
+       0.25 LSB + P, 5 uA, about 107 ns at 125 C); a fall bench (1 -> 0.25 LSB) as a make
+       target (notes 34 to 36, 40)
+     - fall bench at every corner (make fall); function; the step's code_down
+     - make fall (extracted array): comparator 0 released after 249 / 93 ns (tt, 5 / 20 uA),
+       206 / 74 ns (ss_cold), 359 / 124 ns (ff_hot), budget 400 ns at 5 uA: met; Y[0] moves
+       35 .. 86 mV (revision 2: 0.47 V); crossings 214 .. 348 ns at 5 uA. RUN3: function 0
+       wrong codes at every corner and I_REF (revision 2: 2 at ff_hot, 5 uA). Met
    * - R24
      - CI ran 82 to 105 minutes against CI's 120-minute limit; a function run took 13 to 29
        minutes of one core and F1 reran two of them
@@ -228,7 +254,9 @@ row; *low* a figure or a check of the process.
        SIGNOFF OPEN with the same five pending rows, F1 to F4 caught. Every figure of the
        run within its noise of revision 2's run (README, Results: at most 0.004 LSB in any
        threshold, about 0.03 % in gain_error, 0.2 ns in the step's times; every code the
-       same). Met (<= 45 min); the 30-minute aim missed, see the budget below
+       same). Met (<= 45 min); the 30-minute aim missed, see the budget below. RUN3
+       (revision 3): 33.7 minutes (make test 2,023 s), 222 CPU-minutes; SIGNOFF OPEN with two
+       pending rows (gain_error, gain_sigma), F1 to F4 caught; dietra_array SIGNOFF PASS
    * - R25
      - The main job (make) took half an hour and printed nothing until the end
      - medium
@@ -236,7 +264,9 @@ row; *low* a figure or a check of the process.
        each ends (bench, corner, I_REF, code_errors, minutes) and each level's two codes
      - make in a fresh clone of commit 9f421aa, idle 8-core machine
      - 8.2 minutes in all (netlists 1.1 min, the function runs 6.7 and 7.1 min beside each
-       other), 0 wrong codes at both I_REF, a line per run as it ended. Met (<= 10 min)
+       other), 0 wrong codes at both I_REF, a line per run as it ended. Revision 3 (commit
+       52606b5, fresh clone, idle machine): 8.0 minutes, the runs 6.7 and 6.8 min, 0 wrong
+       codes. Met (<= 10 min)
    * - R26
      - The flow buffered the asynchronous inputs for hold (52 of 99 cells); RST_N's release
        had no synchroniser
@@ -258,27 +288,50 @@ row; *low* a figure or a check of the process.
    * - R27
      - K cannot be biased at ss_cold, 20 uA while X[k] sits at revision 2's XR (0.73 V)
      - high
-     - Revision 3: X[k] at Vdsat(unit) + 50 mV from a wide weak-inversion replica, MNR's
-       drain held there; the keeper bench prints XR, K, VK, VM, H, VH and both cascode edges
-     - keeper bench, every corner and both I_REF
-     - Revision 3, not built yet
+     - Revision 3: with the keeper off X[k], XR = NB - Vgs(MXF), a 40 / 1 um lvt follower in
+       weak inversion at I_REF/2 under the pin's own unit Vgs: X[k] at Vdsat(unit) + 40 ..
+       100 mV; MNR's drain held there by MCR (note 34)
+     - keeper bench, every corner and both I_REF (XR, K, VK, VM, H, VH, both cascode edges)
+     - make keeper: XR 0.209 / 0.256 V (tt, 5 / 20 uA), 0.188 / 0.226 (ss_cold), 0.240 /
+       0.296 (ff_hot); K at the largest deficit (group 14 in the dark) 0.520 / 0.485, 0.489 /
+       0.455, 0.503 / 0.465 V against the sink cascode's edge (X + Vdsat) 0.306 / 0.398,
+       0.271 / 0.345, 0.359 / 0.472 V: above it by 50 mV or more but at ff_hot, 20 uA (7 mV
+       under it, group 14 in the dark only, note 36); VK 1.17 .. 1.31 V (revision 2 needed
+       about 1.83 V at ss_cold, 20 uA). Met but at that one point
    * - R28
      - The clamps' cut-offs were priced per nU_T and without INV1's spread
      - high
-     - Revision 3: keeper at U_T ln 1000 plus its moderate-inversion excess, clamp at
-       0.01 LSB, 2 x 3 sigma(VM) and VM's drift with VDD inside the K..H window; VK and VH
-       tied to an INV1 replica where the crossings need it
-     - keeper bench (both clamps at the trip), crossings, step
-     - Revision 3, not built yet
+     - Revision 3: VK and VH tied to an INV1 replica (MRP, MRN: INV1's devices, node VM), so
+       VM's drift with VDD and its corner moves K and H with it; the keeper's and the clamp's
+       currents at the trip fixed by the density of MKD and MHD; the clamp's bulk on its source
+       (an lvt PMOS at ff_hot conducts at Vsg = 0, and with its bulk on VDD VH would sit under
+       ground at ss_cold, note 35); INV1 at P1 1 / N1 2 um: VM 0.71 / 0.78 / 0.83 V
+     - keeper bench (both clamps at the trip, every corner), crossings, step
+     - make keeper: clamp at the trip 0.0034 .. 0.0075 LSB (budget 0.01 LSB); H at a 0.5 LSB
+       surplus against the copy cascode's edge: 1.057 / 1.352 V (tt, 5 uA), 0.960 / 1.251
+       (ss_cold, 5 uA), 1.098 / 1.436 (ff_hot, 5 uA) within; 1.099 / 1.069 (tt, 20 uA), 0.991
+       / 1.002 (ss_cold, 20 uA), 1.189 / 1.101 (ff_hot, 20 uA) over it (note 36: the window
+       is about 0.67 V where some 0.7 V is needed). Crossings (doc/crossings.md): at 1.62 V,
+       125 C, 20 uA the copy cascode's edge falls to 0.75 V and K under the sink cascode's
+       edge; every crossing step reads 8 (revision 2: 7 at ff, 1.62 V, 125 C, 5 uA), first
+       transition 0.45 .. 0.49 LSB, fall 214 .. 348 ns. Met at 5 uA; the window at 20 uA and at
+       the low-supply hot crossings missed, stated
    * - R29
      - The pedestal is sized on today's ANODE, and area spent on gain_sigma enlarges ANODE
        and PB
      - medium
-     - Revision 3: one table prices each mirror pair's share of gain_sigma against the anode
-       pole, P, PB's lag, the step's lead, the fall and power; area first to MNR and the units
-     - that table (design notes); power, step, fall, gain_sigma
-     - Revision 3, not built yet. RUN24 (revision 2): gain_sigma 1.68 % at ss_cold, 5 uA
-       (1.41, 1.27, 1.11, 0.92, 0.73 % at the other pairs); power 8.85 mW; pending
+     - Revision 3: P = 0.5 LSB sized on ANODE with the mirror gates (about 9 pF: 107 ns at
+       0.25 LSB + P, 5 uA, 125 C); the table of note 39 prices each pair's share of
+       gain_sigma (Monte-Carlo, 32 samples, tt, 5 uA: MNI:MNM 1.39 %, MNR:unit 0.74 %,
+       copy:MPD 0.49 %) against the anode pole, P, PB's lag, the lead, the fall, power and
+       area. Area not spent: units at 4 x (the first in line, no signal pole) buy 1.57 ->
+       1.43 % for twice the block; the input pair, which would meet the row, costs the power
+       row through P
+     - that table (design notes 39); power, step, fall, gain_sigma
+     - RUN3: power 9.76 mW (row 10 mW; the 9.5 mW target missed by 0.26 mW: P at 0.5 LSB
+       and 15 clamps of 0.75 LSB); gain_sigma 1.88 % (ss_cold, 5 uA), 1.57 (tt, 5 uA), 1.26
+       (ff_hot, 5 uA), 1.22 (ss_cold, 20 uA), 1.00 (tt, 20 uA), 0.80 % (ff_hot, 20 uA);
+       pending. Answered by the table; the row stays open
    * - R30
      - CI cannot reach 45 minutes by cutting the function runs alone: the ramp (54 runs),
        the step, the model and the faults hold as much
@@ -291,20 +344,23 @@ row; *low* a figure or a check of the process.
      - Core-minutes of RUN24 in the budget table below: about 288 against a budget of 310
        (two benches over their line: the function runs and the drawn array's first-transition
        runs, stretched while both configurations share the cores); about 590 before. Met in
-       sum
+       sum. RUN3: 251 against 310, every bench within its line; the fall bench is the make
+       target `make fall`, outside CI
    * - C1
      - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
      - high
      - Units and MNR at 4 x the area; rows step_mismatch (8 samples) and function_mismatch
        (4 samples) at tt
      - step_mismatch, function_mismatch, gain_sigma
-     - RUN: step_mismatch reads 8 in 15 of 16 samples, 7 in one (tt, 5 uA, lead -3.9 ns; pending); function_mismatch 0 wrong codes in all 8 samples (met); gain_sigma see R14
+     - RUN: step_mismatch reads 8 in 15 of 16 samples, 7 in one (tt, 5 uA, lead -3.9 ns; pending); function_mismatch 0 wrong codes in all 8 samples (met); gain_sigma see R14. RUN3: step_mismatch 8 in all 16 samples (met), function_mismatch 0 in all 8 (met)
    * - C2
      - Only rising inputs were tested (second review)
      - medium
-     - The staircase runs up and back down; the step bench runs 8 -> 4 too
-     - function (both directions), step (code_down)
-     - function: 0 wrong codes both ways at every corner and I_REF but ff_hot, 5 uA (2, the fall into 0.25 LSB); code_down 5 (R12)
+     - The staircase runs up and back down; the step bench runs 8 -> 4 too; the fall bench
+       (1 -> 0.25 LSB, R23)
+     - function (both directions), step (code_down), make fall
+     - RUN3: function 0 wrong codes both ways at every corner and I_REF (revision 2: 2 at
+       ff_hot, 5 uA); code_down see R12; the fall see R23
 
 CI time budget (R24, R30)
 -------------------------
@@ -321,6 +377,10 @@ build/signoff/dietra build/signoff/dietra_array`` (each run's time from its comm
 and its log's file times). Both configurations run at once, so for part of the run up to 16
 runs shared the 8 cores and each run's minutes are longer than alone: the same CI used 234
 CPU-minutes in all (the shell's user time), against some 286 run-minutes summed here.
+*RUN3*: the same reading of `RUN3`, the clean-clone CI of commit 52606b5 (revision 3, whose
+extracted array holds the clamps and limit sources, with the step on Gear integration, note
+41): 222 CPU-minutes (13,131 s user and 184 s system, /usr/bin/time around .ci/run),
+251 run-minutes summed here.
 
 .. list-table::
    :header-rows: 1
@@ -330,63 +390,79 @@ CPU-minutes in all (the shell's user time), against some 286 run-minutes summed 
      - Before: min a run / core-min
      - Budget, core-min
      - After (RUN24): core-min (longest run, min)
+     - RUN3: core-min (longest run, min)
    * - function (function_tt, function, function_mismatch, iref_pin)
      - 14
      - 12.3 / 172
      - 115
      - 124.6 (11.6): over its line by 8 %
+     - 108.1 (9.0)
    * - ramp (dnl, inl, first_transition, dnl_stretch, gain_error, gain_sigma)
      - 54
      - 4.8 / 261
      - 60
      - 51.5 (2.1)
+     - 53.3 (1.7)
    * - step (step_code, step_code_tt, step_lead, step_mismatch)
      - 22
      - 1.9 / 41
      - 45
      - 43.7 (2.3)
+     - 28.7 (1.4), Gear (note 41)
    * - model (model_agreement)
      - 6
      - 4.8 / 29
      - 15
      - 9.3 (2.2)
+     - 11.7 (2.4)
    * - fault F1
      - 2 function before; 2 step now (step_code_tt)
      - 12.3 / 25
      - 10
      - 5.4 (1.9), with the copy's extraction
+     - 3.9 (1.4)
    * - fault F2 (layout rebuilt, model_agreement)
      - 6 model and the layout
      - 4.8 / 30
      - 20
      - 13.5 (4.6)
+     - 16.7 (5.7)
    * - first (dietra_array.toml), F3, DRC, LVS, extraction
      - 16 and 8
      - about 1.5 / 28 (deck unchanged)
      - 30
      - 33.8 (2.7): over its line by 13 %
+     - 24.2 (1.8): first, DRC, F3
    * - power, anode
      - 2
      - 2.8
      - 5
      - 2.9 (2.6)
+     - 3.2 (2.8)
    * - flow (and the flow inside make netlists), encoder_bench, encoder_reset, F4
      - 4 and 3
      - 1
      - 5
      - 0.9 (0.9), and about 1 in make netlists
+     - 1.1 (1.1)
    * - make netlists, unit tests
      - -
      - 1.5
      - 5
      - 1.3 (wall)
+     - not read
    * - **Sum**
      - 
      - **about 590**
      - **310**
      - **about 288**
+     - **251.4**
 
-Wall time: RUN24's clean-clone CI took 35.8 minutes on 8 cores, the machine idle but for the
+Wall time: RUN3's clean-clone CI took 33.7 minutes (make test 2,023 s; signoff/dietra.toml
+1,931 s, of which the faults 344 s) on the idle 8-core machine, and 222 CPU-minutes, so
+revision 3 adds no CPU-minutes to CI (the step's Gear integration pays for the larger array).
+The first clean-clone CI of revision 3 (commit dbd096c, the step still trapezoidal TRTOL 1)
+took 39.3 minutes (2,357 s) and some 296 run-minutes. RUN24's clean-clone CI took 35.8 minutes on 8 cores, the machine idle but for the
 run (signoff/dietra.toml 2,066 s, of which the faults 282 s; signoff/dietra_array.toml beside
 it), against 82 minutes before: within the 45-minute limit, over the 30 aimed. The clean-clone
 CI of commit fed4af6, the same decks with F1 still on step_code, took 34.6 minutes; its

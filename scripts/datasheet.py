@@ -91,6 +91,17 @@ def fmt(value):
     return "0" if text in ("-0", "0") else text
 
 
+def finite_number(value, what):
+    """float(value), or InputError naming `what` when it is not a finite number."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise InputError(f"{what} is not a number") from None
+    if not math.isfinite(number):
+        raise InputError(f"{what} is not a finite number")
+    return number
+
+
 def read_text(path, what):
     path = Path(path)
     if not path.is_file():
@@ -201,12 +212,7 @@ def read_values(spec_dir, rows):
             raise InputError(f"{path}:{number}: unit {unit!r} of {name}, the configuration says {units[name]!r}")
         if not WHERE.match(where):
             raise InputError(f"{path}:{number}: unparsed place {where!r}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise InputError(f"{path}:{number}: {value!r} is not a number")
-        if not math.isfinite(number_value):
-            raise InputError(f"{path}:{number}: {value!r} is not a finite number")
+        number_value = finite_number(value, f"{path}:{number}: {value!r}")
         values.setdefault(name, []).append((where, number_value))
     return values
 
@@ -522,12 +528,7 @@ def bench_figures(path):
     text = read_text(path, "run log")
     found = {}
     for name, value in FIGURE.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            raise InputError(f"{path}: unparsed figure {name} = {value}")
-        if not math.isfinite(number):
-            raise InputError(f"{path}: {name} = {value} is not a finite number")
+        number = finite_number(value, f"{path}: {name} = {value}")
         if name in found and found[name] != number:
             raise InputError(f"{path}: {name} printed twice, {value} and {found[name]}")
         found[name] = number
@@ -680,33 +681,31 @@ def judged(text, ok):
 
 
 def crossings(path):
-    """doc/crossings.md: (source words, {run: {figure: value}})."""
+    """doc/crossings.md: {(run, bench): (array simulated, {figure: value})}."""
     text = read_text(path, "the crossings record")
     runs = {}
     in_table = False
     for line in text.splitlines():
-        if line.startswith("| Run | Figures |"):
+        if line.startswith("| Run | Array | Figures |"):
             in_table = True
             continue
         if not in_table or line.startswith("|---"):
             continue
         if not line.strip():
             break
-        match = re.fullmatch(r"\| (\S+) \((\w+)\) \| (.*) \|", line.strip())
+        match = re.fullmatch(r"\| (\S+) \((\w+)\) \| ([^|]+?) \| (.*) \|", line.strip())
         if not match:
             raise InputError(f"{path}: unparsed line {line!r}")
         figures = {}
-        for pair in match.group(3).split(", "):
+        for pair in match.group(4).split(", "):
             key_value = re.fullmatch(r"([a-z_][a-z0-9_]*) = (\S+)", pair)
             if not key_value:
                 raise InputError(f"{path}: unparsed figure {pair!r}")
-            figures[key_value.group(1)] = float(key_value.group(2))
-        runs[(match.group(1), match.group(2))] = figures
+            figures[key_value.group(1)] = finite_number(key_value.group(2), f"{path}: {pair!r}")
+        runs[(match.group(1), match.group(2))] = (match.group(3), figures)
     if not runs:
         raise InputError(f"{path}: no table of runs")
-    head = text.split("| Run |")[0]
-    source = "schematic" if "schematic" in head else "extracted" if "extracted" in head else "not stated"
-    return source, runs
+    return runs
 
 
 def png_source(path):
@@ -815,7 +814,7 @@ def write(args):
     keeper = keeper_figures(root / args.keeper)
     fall = fall_figures(root / args.fall)
     blocks = whole_run_blocks(spec_dir)
-    cross_source, cross = crossings(root / args.crossings)
+    cross = crossings(root / args.crossings)
     diagram = block_diagram(root / args.readme)
     report_main, report_array = read_report(spec_dir), read_report(array_dir)
     pins = top_pins(root / args.top)
@@ -989,13 +988,15 @@ def write(args):
             "same lead before the next edge (no row binds it; 4 is right). lead_ns: edge minus the "
             "last rise of T4..T7. t_cross_ns: the input passes T_7 after the step. dv_nb_mv: NB's "
             "kick from the flipping groups. t_pb_ns: PB's lag behind the pin current (63 %). "
+            "x7_swing_mv: X[7], group 7's node under its cascode, largest minus least from the "
+            "step to the edge (revision 3 holds it still; budget 10 mV). "
             f"Source: {row_source({'figure': 'step.code'}, spec_dir, [f'{corners[0]} iref={irefs[0]}'], sources)}.")
         add("")
-        add("| Corner | I_REF | code | code_down | lead_ns | t_cross_ns | t_pb_ns | dv_nb_mv |")
-        add("|---|---|---|---|---|---|---|---|")
+        add("| Corner | I_REF | code | code_down | lead_ns | t_cross_ns | t_pb_ns | dv_nb_mv | x7_swing_mv |")
+        add("|---|---|---|---|---|---|---|---|---|")
         for (corner, iref), figures in step.items():
             cells = [fmt(figures.get(key)) if key in figures else "not printed"
-                     for key in ("code", "code_down", "lead_ns", "t_cross_ns", "t_pb_ns", "dv_nb_mv")]
+                     for key in ("code", "code_down", "lead_ns", "t_cross_ns", "t_pb_ns", "dv_nb_mv", "x7_swing_mv")]
             add(f"| {corner} | {say_iref(iref)} | " + " | ".join(cells) + " |")
         downs = [int(f["code_down"]) for f in step.values()]
         counts = ", ".join(f"{code} in {downs.count(code)} of {len(downs)} runs" for code in sorted(set(downs)))
@@ -1019,23 +1020,28 @@ def write(args):
         add("")
     add("### Crossings (corners the ranges allow and no locked corner takes)")
     add("")
-    add(f"From {args.crossings} (`make crossings`, crossings/dietra_crossings.toml; "
-        f"source as that record states: {cross_source}; not part of this run).")
+    add(f"From {args.crossings} (`make crossings`, crossings/dietra_crossings.toml, no mismatch; "
+        "the array each run simulated as that record states it; not part of this run).")
     add("")
-    add("| Crossing | I_REF | v_anode (V) | first_lsb (LSB) | step code | code_down | lead_ns |")
-    add("|---|---|---|---|---|---|---|")
+    add("| Crossing | I_REF | Array | v_anode (V) | first_lsb (LSB) | step code | code_down | lead_ns | fall_ns |")
+    add("|---|---|---|---|---|---|---|---|---|")
     names = sorted({re.sub(r"_iref_\d+u$", "", run_name) for run_name, _ in cross})
     for name in names:
         for iref in irefs:
             key = f"{name}_iref_{iref}"
-            anode = cross.get((key, "anode"), {})
-            first = cross.get((key, "first"), {})
-            stepc = cross.get((key, "step"), {})
-            if not (anode or first or stepc):
+            got = {bench: cross[(key, bench)] for bench in ("anode", "first", "step", "fall") if (key, bench) in cross}
+            if not got:
                 continue
-            add(f"| {name} | {say_iref(iref)} | {fmt(anode.get('v_anode')) if anode else '-'} | "
+            arrays = ", ".join(sorted({array for array, _ in got.values()}))
+            fig = {bench: figures for bench, (_, figures) in got.items()}
+            anode, first, stepc, fall = (fig.get(b, {}) for b in ("anode", "first", "step", "fall"))
+            add(f"| {name} | {say_iref(iref)} | {arrays} | {fmt(anode.get('v_anode')) if anode else '-'} | "
                 f"{fmt(first.get('first_lsb')) if first else '-'} | {fmt(stepc.get('code')) if stepc else '-'} | "
-                f"{fmt(stepc.get('code_down')) if stepc else '-'} | {fmt(stepc.get('lead_ns')) if stepc else '-'} |")
+                f"{fmt(stepc.get('code_down')) if stepc else '-'} | {fmt(stepc.get('lead_ns')) if stepc else '-'} | "
+                f"{fmt(fall.get('fall_ns')) if fall.get('fall_ns') is not None else '-'} |")
+    add("")
+    add("The keeper bench at the crossings (the window K .. H against both cascodes' edges) is in "
+        f"{args.crossings}.")
     add("")
     add("## Plots")
     add("")

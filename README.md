@@ -68,62 +68,60 @@ is 34 .. 62 fF (k = 0 .. 14: the keeper's and the cascode's bars grow with the g
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/dietra.toml` of commit 491a511
-(2026-12-24, CI on a clean clone, 8 cores; revision 2 with the routed encoder, its reset
-synchroniser and the decks' step control of design notes 27 to 29) with the comparator array
-**extracted** from its drawn layout (Magic, C only; the input and gain stages are schematic
-netlists, the encoder the flow's routed kit-cell netlist), at the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA; the ramp
-rows and gain_sigma with 8 fixed-seed mismatch samples at every corner, step_mismatch and
-function_mismatch with 8 and 4 samples at tt. The model row compares the real-number model
-with the transistor ramp (extracted array); the logic rows are Icarus runs of the model, the
-encoder RTL and its Yosys and routed kit gates, and the stock OpenROAD flow. The array's own
-configuration (`signoff run signoff/dietra_array.toml`, same run) passes whole: DRC (KLayout
-and Magic), LVS (netgen), extraction, and its first_transition row. Planted faults F1 (on
-step_code_tt), F2 and F4 (signoff/dietra.toml) and F3 (signoff/dietra_array.toml) are all
-caught. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
-signoff/dietra.toml's state is SIGNOFF OPEN, with every miss in signoff/pending.
-doc/datasheet.md is generated from the same run (`make datasheet`) and gives least, typical
-and greatest for every row. That run's CI took 35.8 minutes on the idle 8-core machine
-(R24: 82 before).
+Every figure below is from the whole `signoff run signoff/dietra.toml` of commit 52606b5
+(2026-12-25, CI on a clean clone, 8 cores; revision 3, the comparator node clamped on both
+sides) with the comparator array **extracted** from its drawn layout (Magic, C only; the
+input and gain stages are schematic netlists, the encoder the flow's routed kit-cell
+netlist), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
+1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows and gain_sigma with 8 fixed-seed mismatch
+samples at every corner, step_mismatch and function_mismatch with 8 and 4 samples at tt. The
+model row compares the real-number model with the transistor ramp (extracted array); the
+logic rows are Icarus runs of the model, the encoder RTL and its Yosys and routed kit gates,
+and the stock OpenROAD flow. The array's own configuration (`signoff run
+signoff/dietra_array.toml`, same run) passes whole: DRC (KLayout and Magic), LVS (netgen),
+extraction, and its first_transition row. Planted faults F1 (on step_code_tt), F2 and F4
+(signoff/dietra.toml) and F3 (signoff/dietra_array.toml) are all caught. Only the last line
+of a `signoff run`, SIGNOFF PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF
+OPEN, with its two misses (gain_error, gain_sigma, project rows) in signoff/pending; every
+row of the specification is met. doc/datasheet.md is generated from the same run (`make
+datasheet`) and gives least, typical and greatest for every row. That run's CI took 33.7
+minutes and 222 CPU-minutes on the idle 8-core machine (revision 2: 35.8 and 234).
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | extracted | met |
-| function: the same, every corner | 0 | 2 | ff_hot, 5 uA (the fall into 0.25 LSB) | extracted | missed (pending) |
-| dnl (8 samples) | <= 0.5 LSB | 0.184 LSB | ss_cold, 5 uA, sample 6 | extracted | met |
-| inl (8 samples) | <= 0.5 LSB | 0.168 LSB | ss_cold, 20 uA, sample 2 | extracted | met |
-| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.463 .. 0.553 LSB | ff_hot 20 uA sample 7 / ss_cold 5 uA sample 3 | extracted | met |
-| dnl_stretch | <= 0.3 LSB | 0.184 LSB | ss_cold, 5 uA | extracted | met (stretch) |
-| step_code (4 -> 8 LSB) | 8 | 7 | ff_hot, 5 uA (lead -9.5 ns) | extracted | missed (pending); 8 elsewhere |
-| step_lead (20 uA) | >= 50 ns | 8.5 ns | ff_hot | extracted | missed (stretch) |
-| anode (320 uA, ss_cold) | <= 1.1 V | 0.780 V | ss_cold, 20 uA | extracted array, schematic input | met |
-| power (16 LSB, 20 uA, tt) | <= 10 mW | 8.85 mW | tt, 20 uA | extracted | met |
-| model_agreement | <= 0.25 LSB | 0.029 LSB (0.006 .. 0.029) | tt, 5 uA | model against the extracted transistor ramp | met |
+| function: the same, every corner | 0 | 0 | every corner, both I_REF (revision 2: 2 at ff_hot, 5 uA) | extracted | met |
+| dnl (8 samples) | <= 0.5 LSB | 0.193 LSB | ss_cold, 5 uA, sample 5 | extracted | met |
+| inl (8 samples) | <= 0.5 LSB | 0.180 LSB | ss_cold, 5 uA, sample 7 | extracted | met |
+| first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.408 .. 0.571 LSB | ff_hot 5 uA sample 5 / ss_cold 5 uA sample 1 | extracted | met |
+| dnl_stretch | <= 0.3 LSB | 0.193 LSB | ss_cold, 5 uA | extracted | met (stretch) |
+| step_code (4 -> 8 LSB) | 8 | 8 | every corner, both I_REF; least lead 20.5 ns (ff_hot, 20 uA), 35.1 ns at ff_hot, 5 uA (revision 2: code 7, lead -9.5 ns) | extracted | met |
+| step_lead (20 uA) | >= 50 ns | 20.5 ns | ff_hot | extracted | missed (stretch) |
+| anode (320 uA, ss_cold) | <= 1.1 V | 0.782 V | ss_cold, 20 uA | extracted array, schematic input | met |
+| power (16 LSB, 20 uA, tt) | <= 10 mW | 9.76 mW | tt, 20 uA (revision 2: 8.85 mW; the pedestal and the clamps) | extracted | met |
+| model_agreement | <= 0.25 LSB | 0.056 LSB (0.006 .. 0.056) | ff_hot, 5 uA | model against the extracted transistor ramp | met |
 | logic_bench (10819 checks) | 0 failures | 0 | - | model and encoder RTL (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | - | RTL, Yosys and routed kit gates (Icarus) | met |
 | setup_slack_slow / hold_slack_slow | >= 0 ns | 157.1 / 0.99 ns | Liberty ss, 1.60 V, 100 C | routed encoder (OpenROAD) | met |
 | setup_slack_fast / hold_slack_fast | >= 0 ns | 158.9 / 0.22 ns | Liberty ff, 1.95 V, -40 C | routed encoder (OpenROAD) | met |
 | route_violations | 0 | 0 | - | routed encoder (OpenROAD) | met |
-| first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.478 .. 0.551 LSB | tt, 20 / 5 uA (signoff runs this sampled row at tt only) | extracted | met |
+| first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.444 .. 0.543 LSB | tt, 5 uA (signoff runs this sampled row at tt only) | extracted | met |
 | iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted | met |
 | step_code_tt (project row; F1's row) | 8 | 8 | tt, 5 and 20 uA | extracted | met |
-| step_mismatch (project row, C1), 8 samples | 8 | 7 | tt, 5 uA, sample 8 (lead -3.8 ns) | extracted | missed (pending); 8 in the other 15 |
+| step_mismatch (project row, C1), 8 samples | 8 | 8 | tt, both I_REF, all 16 samples (leads 25.4 .. 53.2 ns at 5 uA, 18.1 .. 28.0 ns at 20 uA) | extracted | met |
 | function_mismatch (project row, C1), 4 samples | 0 | 0 | tt, both I_REF, all 4 samples | extracted | met |
-| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.75 % | ff_hot, 5 uA; -2.54 (ff_hot, 20 uA), -1.62 (ss_cold, 20 uA), -1.13 / -0.62 (tt), -0.28 (ss_cold, 5 uA, within) | extracted | missed (pending) |
-| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.68 % | ss_cold, 5 uA; 1.41 (tt, 5 uA), 1.27 (ss_cold, 20 uA), 1.11 (ff_hot, 5 uA), 0.92 / 0.73 (tt / ff_hot, 20 uA) | extracted | missed (pending) |
+| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.84 % | ff_hot, 5 uA; -2.54 (ff_hot, 20 uA), -1.24 (tt, 5 uA), +0.53 (ss_cold, 20 uA); -0.49 (tt, 20 uA) and -0.23 (ss_cold, 5 uA) within | extracted | missed (pending) |
+| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.88 % | ss_cold, 5 uA; 1.57 (tt, 5 uA), 1.26 (ff_hot, 5 uA), 1.22 (ss_cold, 20 uA); 1.00 (tt, 20 uA) and 0.80 (ff_hot, 20 uA) within | extracted | missed (pending) |
 | logic_reset_register (project row) | 0 unknown bits | 0 | - | RTL and synthesised kit gates (Icarus) | met |
 | logic_reset_sync (project row, R26) | 0 failed checks | 0 of 60 | - | RTL, Yosys and routed kit gates (Icarus) | met |
 | flow_hold_buffers_on_t (project row, R26) | 0 | 0 (72 cells, 2 hold buffers, both on the synchroniser) | - | routed encoder (OpenROAD) | met |
 
-Against the run of revision 2 (commit c48d4eb, Yosys encoder, the decks' earlier step
-control), every figure moved by no more than: 0.004 LSB in any threshold, DNL, INL or first
-transition (the ramp's TMAX 20 -> 100 ns: 0.0037 LSB at most against a 5 ns reference, note
-27), about 0.03 % in gain_error and 0.02 % in gain_sigma (the same), 0.2 ns in the step's
-times (the routed encoder's clock tree and port buffers move the edge the flops see), 0.003
-LSB in model_agreement (its transistor ramp is the ramp deck), 0.003 mW in power (8.847 ->
-8.850 mW: the routed encoder's buffers); wake, anode, iref_pin and every code are unchanged.
-The flow's figures moved with the new constraints (R26).
+Revision 3 against revision 2 (RUN24, commit 491a511): the two binding rows that revision 2
+missed at ff_hot, 5 uA are met (step_code 8 with 35.1 ns of lead, function 0 wrong codes), and
+step_mismatch is met in all 16 samples; DNL, INL and first transition moved by at most 0.06
+LSB, every one within its row; power rose from 8.85 to 9.76 mW (P from 0.1 to 0.5 LSB, 15
+clamps of 0.75 LSB at full scale; the design target of 9.5 mW is missed); gain_error and
+gain_sigma stay open (note 38 and the table of note 39 price what it would take).
 
 The encoder's timing at 125 C is not run: the kit has no 125 C Liberty for sky130_fd_sc_hd
 here, so the flow's slow corner is ss, 1.60 V, 100 C (doc/design_notes.md, note 26). The
@@ -133,31 +131,42 @@ transistors, ideal wires), proven equal to the RTL by flow/equiv_routed.tcl befo
 is written. CODE reads the input from the third CLK edge after RST_N rises (the reset
 synchroniser); RST_N low clears CODE at once.
 
-Datasheet figures without a row (the same run unless named; extracted array):
-- Step 4 -> 8 LSB, per corner (5 / 20 uA): lead 19.3 / 19.8 ns (tt), 44.8 / 35.7 ns
-  (ss_cold), -9.5 / 8.5 ns (ff_hot); input passes T_7 (t_cross) 49.2 / 31.2, 45.6 / 30.4,
-  55.8 / 32.7 ns; PB's lag (t_pb) 27.5 / 12.6, 21.4 / 9.9, 36.9 / 17.4 ns; X[7]'s rise 66 /
-  24, 49 / 9, 83 / 33 ns; NB kick 0.77 / 0.90, 0.54 / 0.55, 1.63 / 2.18 mV; PB rebound 0 mV.
-- Falling step 8 -> 4 LSB with the same lead (R12, code_down): reads 5, not 4, at every
-  corner and both I_REF (no row binds it; a keeper on the copies would cost about 11.5 mW).
-  The staircase's 1 us falling levels read right except the fall into 0.25 LSB at ff_hot,
-  5 uA (row function).
-- Wake from dark to 1 LSB (`make datasheet-wake`, extracted array, dietra_core alone, rerun
-  on this tree; 5 / 20 uA): 416 / 136 ns (tt), 346 / 106 ns (ss_cold), 516 / 166 ns (ff_hot).
-- Keepers' current at their trips (R18, keeper bench, schematic array; budget 0.1 %):
-  keeper_pct_max 0.17 / 0.33 % (tt), 0.31 / 2.69 % (ss_cold), 0.18 / 0.23 % (ff_hot): over
-  budget, and the gain error at ss_cold, 20 uA (note 23).
-- Full linearity from the model (`make linearity`, doc/linearity.md; model, 200 draws a corner
-  and I_REF): every draw within DNL, INL and first-transition limits; worst DNL 0.286 LSB,
-  worst INL 0.294 LSB.
-- Crossings (R15, schematic, doc/crossings.md): every anode and first-transition figure
-  within its row at ff / 1.62 V / 125 C, ss / 1.62 V / 125 C, ff / 1.98 V / -40 C and tt with
-  passives high and low; the step at ff / 1.62 V / 125 C, 5 uA reads 7 (lead -2.1 ns).
-- The keeper, linearity and crossings figures above are from their own runs on commit c48d4eb
-  and were not rerun on this tree: the keeper deck, the model and its block runs did not
-  change; the crossings' step then ran with the Yosys encoder and the step deck's earlier
-  step control.
-- The drawn array: 332 x 333 um; 14.2 pF of extracted wiring; C[k] wiring 17.5 .. 28.3 fF.
+Datasheet figures without a row (extracted array unless named):
+- Step 4 -> 8 LSB, per corner (5 / 20 uA; the whole run): lead 49.2 / 25.6 ns (tt), 57.6 /
+  26.6 ns (ss_cold), 35.1 / 20.5 ns (ff_hot); input passes T_7 (t_cross) 47.3 / 30.7, 43.8 /
+  29.9, 53.4 / 32.0 ns; PB's lag (t_pb) 27.0 / 12.4, 21.1 / 9.7, 36.0 / 17.2 ns; X[7]'s swing
+  (x7_swing, budget 10 mV) 10.9 / 12.0, 9.2 / 10.0, 13.0 / 16.9 mV (revision 2: about 0.3 V);
+  NB kick 0.29 / 0.45, 0.23 / 0.37, 0.42 / 0.76 mV (revision 2: up to 2.18 mV).
+- Falling step 8 -> 4 LSB with the same lead (R12, code_down): 4 at tt, 20 uA and at
+  ss_cold, 5 at tt, 5 uA and at ff_hot (revision 2: 5 everywhere; comparator 4's surplus,
+  3.5 LSB, is beyond the clamp's 0.75 LSB, so its copy leaves triode as before).
+- Fall 1 -> 0.25 LSB (R23, `make fall`, commit 52606b5's circuit, 2026-12-25; budget 400 ns
+  at 5 uA): comparator 0 released after 249 / 93 ns (tt, 5 / 20 uA), 206 / 74 ns (ss_cold),
+  359 / 124 ns (ff_hot) (revision 2: 924 ns at ff_hot, 5 uA); Y[0] moves 35 .. 86 mV
+  (revision 2: 0.47 V).
+- Keeper and clamps at the trip (R18, R28, `make keeper`, schematic ammeter copy, same day):
+  keeper current at the trip 0.034 .. 0.082 % of its group at k = 14, at most 0.19 % at
+  k = 0 (ff_hot, 5 uA; 0.00096 LSB; budget 0.1 %, met for k >= 4 at every corner; revision 2:
+  up to 2.69 %); clamp current at the trip 0.0034 .. 0.0075 LSB (budget 0.01); VM 0.71 /
+  0.78 / 0.83 V (ss_cold / tt / ff_hot). The window: K stands above the sink cascode's edge
+  by 87 .. 218 mV but 7 mV under it at ff_hot, 20 uA (group 14 in the dark); H at a 0.5 LSB
+  surplus stands 291 .. 338 mV under the copy cascode's edge at 5 uA; at 20 uA 11 mV under
+  it at ss_cold and over it by 30 mV (tt) and 88 mV (ff_hot): the 20 uA window misses its
+  budget of 50 mV on each side (note 36).
+- Wake from dark to 1 LSB (`make datasheet-wake`, same day; 5 / 20 uA): 196 / 76 ns (tt),
+  174 / 66 ns (ss_cold), 245 / 86 ns (ff_hot) (revision 2: 416 / 136 ns at tt; the larger
+  pedestal).
+- Crossings (R15, R28, `make crossings`, same day, doc/crossings.md; anode, first, step and
+  fall on the extracted array, the keeper bench on its schematic copy): every anode and
+  first-transition figure within its row; every step reads 8 (revision 2: 7 at ff / 1.62 V /
+  125 C, 5 uA), leads 15.5 .. 65.2 ns; the fall 214 .. 348 ns at 5 uA; at 1.62 V and 125 C,
+  20 uA the copy cascode's edge falls to 0.75 V, under H, and K falls under the sink cascode's
+  edge: the window is missed there, the codes are right.
+- Full linearity from the model (`make linearity` on commit 52606b5's circuit, 2026-12-25,
+  doc/linearity.md; model, 200 draws a corner and I_REF): every draw within the DNL, INL and
+  first-transition limits; worst DNL 0.306 LSB (tt, 5 uA), worst INL 0.314 LSB (ss_cold,
+  5 uA); revision 2's record: 0.286 and 0.294 LSB.
+- The drawn array: 334.5 x 351.7 um; 15.05 pF of extracted wiring; C[k] wiring 34 .. 62 fF.
 
 The review of the plan and what each run showed: doc/design_review.rst; design failures and
 their fixes: doc/design_notes.md.
@@ -167,20 +176,25 @@ their fixes: doc/design_notes.md.
     make             # build every netlist (the encoder through the flow too) and the array's
                      # layout from source, then run the whole circuit at the typical corner,
                      # I_REF 5 and 20 uA at once, and print a line as each run ends and the
-                     # retimed code of each staircase level: 8.2 minutes in a fresh clone on
-                     # an idle 8-core machine (netlists 1.1 min, the two runs 6.7 and 7.1 min)
+                     # retimed code of each staircase level: 8.0 minutes in a fresh clone of
+                     # commit 52606b5 on an idle 8-core machine (the two runs 6.7 and 6.8 min)
     make test        # what CI runs: the measurement tests, then signoff run, whole, on
                      # signoff/dietra.toml and signoff/dietra_array.toml
     make layout      # build/layout/dietra_array.gds from layout/dietra_array.tcl (Magic)
     make layout-png  # doc/dietra_array_layout.png (KLayout, $PYTHON_EXE)
-    make crossings   # the anode, first and step benches at the crossing corners (R15),
-                     # outside CI; writes doc/crossings.md
-    make keeper      # each keeper's current at its trip, three corners (R18), outside CI
+    make crossings   # the anode, first, step, keeper and fall benches at the crossing
+                     # corners (R15, R28), outside CI; writes doc/crossings.md
+    make keeper      # each keeper's and each high clamp's current at its trip, the bias
+                     # levels and the window K .. H against both cascodes' edges, three
+                     # corners, both I_REF (R18, R28; schematic ammeter copy), outside CI
+    make fall        # comparator 0's release on the fall 1 -> 0.25 LSB and Y[0]'s swing,
+                     # three corners, both I_REF (R23; extracted array), outside CI
     make linearity   # the full-linearity record from the model over 200 mismatch draws a
                      # corner and I_REF (doc/linearity.md, doc/linearity.png), outside CI
     make flow        # the encoder through the stock OpenROAD flow (flow/run.sh), its slacks
-    make datasheet   # doc/datasheet.md from a whole run's spec/ (SPEC=..., ARRAY_SPEC=...);
-                     # make datasheet-wake and make datasheet-plots redo its wake runs and PNGs
+    make datasheet   # doc/datasheet.md from a whole run's spec/ (SPEC=..., ARRAY_SPEC=...)
+                     # and the runs of make keeper and make fall; make datasheet-wake and
+                     # make datasheet-plots redo its wake runs and PNGs
 
 `make test` needs **signoff**, the project's sign-off tool (`signoff help`), besides
 ngspice, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog (iverilog, vvp), OpenROAD
@@ -194,7 +208,7 @@ is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 failed stands in signoff/pending, which `make test` prints.
 
 While designing, one bench at one corner: `signoff sim signoff/dietra.toml BENCH --corner tt
---at iref=5u` (benches: function, ramp, step, anode, power, wake, keeper, model,
+--at iref=5u` (benches: function, ramp, step, anode, power, wake, keeper, fall, model,
 model_blocks, encoder_bench, encoder_reset, flow; add `--schematic` for the array's
 schematic instead of its extracted layout). The measurement code has its own tests, all run
 by `make unit-tests`: `python3 tests/run_tests.py` (the benches' .control measurements),
@@ -223,4 +237,5 @@ Each is a Python unittest file that lists its cases and closes with 'N passed, N
 - crossings/: the crossing corners' configuration (not run by CI); mk/crossings.mk.
 - doc/: the datasheet (generated), design notes, the design review table (design_review.rst),
   the crossings record, the linearity record (generated).
-- tests/: measurement tests (tests/cases/) and planted faults (tests/faults/).
+- tests/: measurement tests (tests/cases/; the keeper cases generated by
+  tests/gen_keeper_cases.py) and planted faults (tests/faults/).
