@@ -272,14 +272,9 @@ def say_iref(iref):
 
 
 def log_figures(path):
-    """Every 'name = number' of a run log; a line of that form that is not a number fails."""
-    found = {}
-    for name, value in FIGURE.findall(read_text(path, "run log")):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise InputError(f"{path}: unparsed figure {name} = {value}")
-    return found
+    """Every 'name = number' of a run log (bench_figures: a value that is not a finite number,
+    or a figure printed twice with two values, fails)."""
+    return bench_figures(path)[0]
 
 
 # ---------------------------------------------------------------- what was simulated
