@@ -79,8 +79,7 @@ def main(out):
         lines.append(f"* cascode: {CASCODE[0]:g} um per unit (the pedestal unit too), so every X[k] sits at MNR's XM")
         lines.append(fet(f"MC{k}", f"C{k}", "VC", f"X{k}", "VSS", "nfet_01v8_lvt", CASCODE[0] * (n + 1), CASCODE[1]))
         lines.append(f"* pedestal cancel: one unit, P = 0.5 LSB")
-        lines.append(f"XP{k} X{k} IREF VSS VSS sky130_fd_pr__nfet_01v8 w={PEDESTAL[0]:g} l={PEDESTAL[1]:g} nf=1 "
-                     f"ad={PEDESTAL[0]*0.29:.4g} as={PEDESTAL[0]*0.29:.4g} pd={2*(PEDESTAL[0]+0.29):.4g} ps={2*(PEDESTAL[0]+0.29):.4g}")
+        lines.append(fet(f"P{k}", f"X{k}", "IREF", "VSS", "VSS", "nfet_01v8", *PEDESTAL))
         lines.append(f"* keeper: {KEEPER[0]:g} um per unit, source on C{k}, off at the trip")
         lines.append(fet(f"MK{k}", "VDD", "VK", f"C{k}", "VSS", "nfet_01v8", KEEPER[0] * (n + 1), KEEPER[1]))
         lines.append(f"* high clamp (bulk on C{k}) and its limit source, the same for every k")
