@@ -4,9 +4,9 @@
 #                 a line as each run ends and its codes (about 8 minutes on 8 cores)
 #   make netlists leaf netlists (xschem), the array and its layout, the encoder (Yosys -> kit
 #                 cells, and the stock flow's routed netlist, which the benches simulate)
-#   make test     what CI runs: the measurement tests, then `signoff run` whole on both configurations
-#   make signoff  `signoff run` on signoff/dietra.toml and signoff/dietra_array.toml alone, at once
-#   make layout, layout-png, crossings, keeper, fall, linearity, flow, datasheet: see README.md
+#   make test     what CI runs: the measurement tests, then `signoff run` whole on the three configurations
+#   make signoff  `signoff run` on signoff/dietra.toml, dietra_array.toml and dietra_core.toml alone, at once
+#   make layout, layout-png, crossings, keeper, fall, anode-margins, linearity, flow, datasheet: see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
@@ -61,6 +61,17 @@ fall: netlists
 	  echo "fall $$c $$i: $${line:-no figure: see build/fall_$${c}_$$i.log}"; \
 	done; done
 
+# The input mirror's Vdsat margins at full scale (R7) on the schematic: @m probes need the
+# schematic's device names (R32). ss_cold and ss / 1.62 V / 125 C are the binding corners; this
+# runs the three corners of signoff/dietra.toml at I_REF 20 uA (no row).
+.PHONY: anode-margins
+anode-margins: netlists
+	@for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/dietra.toml anode_margins --schematic --corner $$c --at iref=20u --samples 0 \
+	    --out build/anode_margins/$$c > build/anode_margins_$$c.log 2>&1 || { cat build/anode_margins_$$c.log; exit 1; }; \
+	  grep -h "^anode_margins" build/anode_margins_$$c.log; \
+	done
+
 # The array's netlist is committed with its generator; this fails if they differ.
 .PHONY: array-check
 array-check:
@@ -81,18 +92,19 @@ unit-tests: netlists
 	python3 tests/test_model.py
 	python3 tests/test_run_times.py
 
-# Both configurations at once (R24): the drawn array's runs fill the cores that the main
-# configuration's last runs leave idle. The array's log is printed once both have ended.
+# The three configurations at once (R24): the drawn array's and the core's runs fill the cores
+# that the main configuration's last runs leave idle. Their logs are printed once all have ended.
 signoff: netlists
 	@mkdir -p build
 	@start=$$(date +%s); \
 	signoff run signoff/dietra_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run signoff/dietra_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run signoff/dietra.toml; main=$$?; \
 	echo "== signoff run signoff/dietra.toml took $$(( $$(date +%s) - start )) s"; \
-	wait $$array; arr=$$?; \
-	echo "== signoff run signoff/dietra_array.toml (run beside it; both ended after $$(( $$(date +%s) - start )) s)"; \
-	cat build/signoff_array.log; \
-	[ $$main -eq 0 ] && [ $$arr -eq 0 ]
+	wait $$array; arr=$$?; wait $$core; cor=$$?; \
+	echo "== signoff run signoff/dietra_array.toml and signoff/dietra_core.toml (run beside it; all ended after $$(( $$(date +%s) - start )) s)"; \
+	cat build/signoff_array.log build/signoff_core.log; \
+	[ $$main -eq 0 ] && [ $$arr -eq 0 ] && [ $$cor -eq 0 ]
 
 test: unit-tests signoff
 	@echo "== signoff/pending (open items, printed by CI)"

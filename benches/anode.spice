@@ -1,10 +1,11 @@
-* DIETRA anode bench: input headroom at full scale, on the schematic.
-* dietra_core with 16 LSB (320 uA at I_REF 20 uA) through the SiPM model, settled in a
-* transient (no .op figure). Prints v_anode (the detector must see at most 1.1 V) and
-* mnm_margin_v = V(PB) - V(M2) - Vdsat(MNMC): the headroom that PB leaves the mirror
-* output (R7). MNM itself sits under its self-cascode at M2, the same Vds as MNI has at
-* A2, so its ratio needs no margin of its own there; m2_margin_v = V(M2) - Vdsat(MNM)
-* is printed for the record.
+* DIETRA anode bench: input headroom at full scale, by operating point.
+* dietra_core with 16 LSB (320 uA at I_REF 20 uA) through the SiPM model (its cells' photo
+* current sources carry the current at DC), one operating point: the core's resistive
+* extraction (signoff/dietra_core.toml) runs a transient about 90 times slower than the
+* C-only one, and the anode voltage at full scale is a DC figure (R32).
+* Prints v_anode (the detector must see at most 1.1 V) and v_pb, the mirror output.
+* The devices' Vdsat margins (R7) are @m probes, which need the schematic's device names:
+* benches/anode_margins.spice, `make anode-margins`.
 .include ../cells/dietra_core.spice
 .include sipm.spice
 .include pins.spice
@@ -12,24 +13,16 @@
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
 VBIAS cath 0 14
-VPH ph 0 PWL(0 0 100n 0 101n 16)
+VPH ph 0 16
 XSIPM anode cath ph dietra_sipm lsb={iref}
 XIREF iref dietra_iref_pin iref={iref}
 XDUT anode iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 dietra_core
-XLOAD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddb dietra_t_load
 
 .control
-save v(anode) v(xdut.pb) v(xdut.xin.m2) @m.xdut.xin.xmnm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xin.xmnmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 2n 3u 0 10n
-meas tran v_anode avg v(anode) from=2.5u to=3u
-meas tran vpb avg v(xdut.pb) from=2.5u to=3u
-meas tran vm2 avg v(xdut.xin.m2) from=2.5u to=3u
-meas tran vds1 avg @m.xdut.xin.xmnm1.msky130_fd_pr__nfet_01v8[vdsat] from=2.5u to=3u
-meas tran vds2 avg @m.xdut.xin.xmnmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=2.5u to=3u
-let m2_margin_v = vm2 - vds1
-let mnm_margin_v = vpb - vm2 - vds2
-print v_anode mnm_margin_v m2_margin_v
+op
+let v_anode = v(anode)
+let v_pb = v(xdut.pb)
+print v_anode v_pb
 .endc
 .end

@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-png
 layout: $(LAYOUT_DIR)/dietra_array.gds
 
-$(LAYOUT_DIR)/dietra_array.gds: layout/dietra_array.tcl mk/layout.mk
+$(LAYOUT_DIR)/dietra_array.gds: layout/dietra_array.tcl layout/magic_procs.tcl mk/layout.mk
 	@mkdir -p $(LAYOUT_DIR)
 	@rm -f $(LAYOUT_DIR)/*.mag $(LAYOUT_DIR)/dietra_array.gds
 	@cd $(LAYOUT_DIR) && PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
