@@ -6,7 +6,8 @@
 #                 cells, and the stock flow's routed netlist, which the benches simulate)
 #   make test     what CI runs: the measurement tests, then `signoff run` whole on the three configurations
 #   make signoff  `signoff run` on signoff/dietra.toml, dietra_array.toml and dietra_core.toml alone, at once
-#   make layout, layout-png, crossings, keeper, fall, anode-margins, linearity, flow, datasheet: see README.md
+#   make layout, layout-png, crossings, keeper, fall, ir, anode-margins, linearity, flow, datasheet:
+#                 see README.md
 # Run from the repository root. Everything generated goes under build/.
 
 PDK_ROOT ?= /opt/pdk
@@ -35,31 +36,45 @@ netlists: xschem build/logic/dietra_encoder.json build/logic/dietra_encoder_rout
 build/bench/dietra_core_keepers.spice: cells/dietra_core.spice cells/dietra_array.spice scripts/probe_keepers.py xschem
 	python3 scripts/probe_keepers.py $@
 
+# The datasheet benches outside CI share one loop (keeper, fall, ir): $(call sim_runs,RUNS,OUT,
+# FLAGS,FIGURES) starts `signoff sim` for every run in RUNS at once, one run a word
+# CONFIG/BENCH/CORNER/IREF (CONFIG: the name under signoff/), each in OUT/CONFIG_BENCH_CORNER_IREF
+# with its log beside it, waits for all, then prints a line a run with the figures whose names
+# match the regular expression FIGURES (or where to look when there are none).
+define sim_runs
+	@mkdir -p $(2); for r in $(1); do set -- $$(echo $$r | tr / ' '); \
+	  signoff sim signoff/$$1.toml $$2 --corner $$3 --at iref=$$4 --samples 0 $(3) \
+	    --out $(2)/$$1_$$2_$$3_$$4 > $(2)/$$1_$$2_$$3_$$4.log 2>&1 & \
+	done; wait; for r in $(1); do set -- $$(echo $$r | tr / ' '); \
+	  d=$(2)/$$1_$$2_$$3_$$4/spec/$$2/$$3_iref_$$4; \
+	  line=$$(cat $$d/run.log $$d/command.log 2>/dev/null | grep -hE '^($(4)) = |no figure is printed|not printed' | tr -s ' \n' ' '); \
+	  echo "$$2 $$3 $$4 ($$1): $${line:-no figure: see $(2)/$$1_$$2_$$3_$$4.log}"; \
+	done
+endef
+SIX_RUNS = $(foreach c,tt ss_cold ff_hot,$(foreach i,5u 20u,$(1)/$(c)/$(i)))
+
 # Each keeper's and each high clamp's current at its trip, the bias levels and K, H against both
 # cascodes' edges, at the three corners and both I_REF (schematic, no row).
 .PHONY: keeper
 keeper: netlists
-	@for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
-	  signoff sim signoff/dietra.toml keeper --corner $$c --at iref=$$i --samples 0 --out build/keeper/$${c}_$$i > build/keeper_$${c}_$$i.log 2>&1 & \
-	done; done; wait; for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
-	  log=build/keeper/$${c}_$$i/spec/keeper/$${c}_iref_$$i/run.log; echo "== keeper $$c $$i"; \
-	  grep -hE '^(keeper_pct_max|clamp_lsb_max|xr_v|vk_v|vm_v|vh_v|k_min_v|h_max_v|sink_edge_v|copy_edge_v) = |no figure is printed|not printed' $$log \
-	    || echo "no figure: see build/keeper_$${c}_$$i.log"; \
-	done; done
+	$(call sim_runs,$(call SIX_RUNS,dietra/keeper),build/keeper,,keeper_pct_max|clamp_lsb_max|xr_v|vk_v|vm_v|vh_v|k_min_v|h_max_v|sink_edge_v|copy_edge_v)
 
 # Comparator 0's release on the fall 1 -> 0.25 LSB and Y[0]'s swing (R23), at the three corners
 # and both I_REF, all six at once (no row: a datasheet bench, outside CI). On the extracted
-# array; FALL_FLAGS=--schematic runs the schematic. One line a run.
+# core; FALL_FLAGS=--schematic runs the schematic. One line a run.
 FALL_FLAGS ?=
 .PHONY: fall
 fall: netlists
-	@for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
-	  signoff sim signoff/dietra.toml fall --corner $$c --at iref=$$i --samples 0 $(FALL_FLAGS) --out build/fall/$${c}_$$i > build/fall_$${c}_$$i.log 2>&1 & \
-	done; done; wait; for c in tt ss_cold ff_hot; do for i in 5u 20u; do \
-	  log=build/fall/$${c}_$$i/spec/fall/$${c}_iref_$$i/run.log; \
-	  line=$$(grep -hE '^(fall_ns|y0_swing_v) = |no figure is printed|not printed' $$log 2>/dev/null | tr -s ' \n' ' '); \
-	  echo "fall $$c $$i: $${line:-no figure: see build/fall_$${c}_$$i.log}"; \
-	done; done
+	$(call sim_runs,$(call SIX_RUNS,dietra/fall),build/fall,$(FALL_FLAGS),fall_ns|y0_swing_v)
+
+# The 15 thresholds at 20 uA, tt on the core's resistive extraction and on its C-only one, by
+# one DC sweep each (benches/ir_thresholds.py; both at once, R31): DNL and INL from each;
+# scripts/ir_table.py writes doc/ir.md (generated, committed with it) from the two runs.
+.PHONY: ir
+ir: netlists
+	$(call sim_runs,dietra_core/thresholds/tt/20u dietra/thresholds/tt/20u,build/ir,,t[0-9]+_lsb|dnl_lsb|inl_lsb|gain_pct)
+	python3 scripts/ir_table.py build/ir/dietra_core_thresholds_tt_20u/spec/thresholds/tt_iref_20u/command.log \
+	  build/ir/dietra_thresholds_tt_20u/spec/thresholds/tt_iref_20u/command.log doc/ir.md
 
 # The input mirror's Vdsat margins at full scale (R7) on the schematic: @m probes need the
 # schematic's device names (R32). ss_cold and ss / 1.62 V / 125 C are the binding corners; this
@@ -91,6 +106,8 @@ unit-tests: netlists
 	python3 tests/encoder/test_benches.py
 	python3 tests/test_model.py
 	python3 tests/test_run_times.py
+	python3 tests/test_ir.py
+	python3 tests/test_ir_thresholds.py
 
 # The three configurations at once (R24): the drawn array's and the core's runs fill the cores
 # that the main configuration's last runs leave idle. Their logs are printed once all have ended.

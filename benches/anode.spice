@@ -19,6 +19,8 @@ XSIPM anode cath ph dietra_sipm lsb={iref}
 XIREF iref dietra_iref_pin iref={iref}
 XDUT anode iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 dietra_core
 
+* KLU: the resistive extraction is a sparse matrix of some 300,000 resistors
+.option klu
 .control
 op
 let v_anode = v(anode)

@@ -13,6 +13,8 @@
 * revision 3's high clamp holds it saturated, so it should barely move). Where T[0] never
 * falls, fall_ns is not printed and a line says so (benches/fall_measure.inc).
 * A datasheet bench with no row: make fall runs it at every corner and both I_REF.
+* Y[0] is probed by the drawn core's flat net name (xar_y0, R32): this deck runs on the
+* extracted core, not --schematic.
 .include ../cells/dietra_core.spice
 .include sipm.spice
 .include pins.spice
@@ -34,7 +36,7 @@ XDUT anode iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 dietra_c
 XLOAD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddb dietra_t_load
 
 .control
-save v(ph) v(vhalf) v(t0) v(xdut.xar.y0)
+save v(ph) v(vhalf) v(t0) v(xdut.xar_y0)
 * KLU (the sparse solver, as the ramp bench) and TMAX 5 ns: a release of some 100 ns or more,
 * read to well under 1 ns on its 1.8 V edge.
 option klu
@@ -43,7 +45,7 @@ tran 1n 5.5u 0 5n
 let s_ph = v(ph)
 let s_t0 = v(t0)
 let s_vh = v(vhalf)
-let s_y0 = v(xdut.xar.y0)
+let s_y0 = v(xdut.xar_y0)
 .include fall_measure.inc
 .endc
 .end

@@ -13,6 +13,9 @@ RQ N ANODE 236k
 
 .subckt dietra_sipm ANODE CATH PH lsb=5u
 CG ANODE CATH 2p
+* the detector's pad and its route to the core's ANODE pin: an ESTIMATE, the sensor's
+* connection and not the IP's
+CW_PAD ANODE 0 200f
 XC0 ANODE CATH PH dietra_sipm_cell lsb={lsb}
 XC1 ANODE CATH PH dietra_sipm_cell lsb={lsb}
 XC2 ANODE CATH PH dietra_sipm_cell lsb={lsb}

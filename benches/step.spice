@@ -12,6 +12,8 @@
 * the 8 LSB level, less the time the pin current takes to do the same, R17);
 * x7_swing_mv (X[7]'s largest excursion, max minus min, from the step's start to the edge at
 * 3.1 us: revision 3 holds the sink cascode saturated in both states, budget 10 mV).
+* The probes inside the core name the drawn core's flat nets (xg7_mid, xar_x7: the names its
+* extraction carries, R32), so this deck runs on the extracted core, not --schematic.
 .include ../cells/dietra.spice
 .include sipm.spice
 .include pins.spice
@@ -39,7 +41,7 @@ XLOAD code0 code1 code2 code3 vddb dietra_code_load
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(vhalf) i(vam) v(t7ref) v(iref) v(ph)
-+ v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xcore.pb) v(xdut.xcore.xg7.mid) v(xdut.xcore.xar.x7)
++ v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xcore.pb) v(xdut.xcore.xg7_mid) v(xdut.xcore.xar_x7)
 * Gear integration at the default TRTOL, as the staircase (notes 28 and 41): trapezoidal steps
 * at TRTOL 7 let the kit flops miss an edge (note 7); Gear latched what trapezoidal TRTOL 1
 * latched, and with revision 3's leads of 20 ns or more the 0.4 ns it moves the step's times
@@ -53,14 +55,14 @@ tran 0.5n 3.4u 0 5n
 let s_ph = v(ph)
 let s_iin = i(vam)
 let s_t7ref = v(t7ref)
-let s_mid7 = v(xdut.xcore.xg7.mid)
+let s_mid7 = v(xdut.xcore.xg7_mid)
 let s_t4 = v(xdut.t4)
 let s_t5 = v(xdut.t5)
 let s_t6 = v(xdut.t6)
 let s_t7 = v(xdut.t7)
 let s_nb = v(iref)
 let s_pb = v(xdut.xcore.pb)
-let s_x7 = v(xdut.xcore.xar.x7)
+let s_x7 = v(xdut.xcore.xar_x7)
 let s_c0 = v(code0)
 let s_c1 = v(code1)
 let s_c2 = v(code2)

@@ -1,6 +1,9 @@
 * DIETRA core: input diode and N:1 turnaround, comparator array, 15 gain stages.
 * Ports: ANODE (SiPM anode, current in), IREF (reference current in, 1 LSB), T0..T14
 * (thermometer, T[k] high when I_in > (k + 0.5) I_REF), VDD, VSS.
+* Drawn whole from revision 4 (layout/dietra_core.tcl): this netlist carries no wire-load
+* estimate (the pad route is the sensor's, in benches/sipm.spice; the T[k] routes to the
+* encoder are estimated in cells/dietra.spice until the macro is drawn).
 * Leaf netlists come from xschem (make netlists them into build/xschem/).
 .include ../build/xschem/dietra_input.spice
 .include ../build/xschem/dietra_copy.spice
@@ -40,21 +43,4 @@ XG11 C11 T11 VDD VSS dietra_gain
 XG12 C12 T12 VDD VSS dietra_gain
 XG13 C13 T13 VDD VSS dietra_gain
 XG14 C14 T14 VDD VSS dietra_gain
-* Wire loads, ESTIMATES: anode pad-to-input route, thermometer routes to the encoder.
-CW_ANODE ANODE VSS 200f
-CW_T0 T0 VSS 10f
-CW_T1 T1 VSS 10f
-CW_T2 T2 VSS 10f
-CW_T3 T3 VSS 10f
-CW_T4 T4 VSS 10f
-CW_T5 T5 VSS 10f
-CW_T6 T6 VSS 10f
-CW_T7 T7 VSS 10f
-CW_T8 T8 VSS 10f
-CW_T9 T9 VSS 10f
-CW_T10 T10 VSS 10f
-CW_T11 T11 VSS 10f
-CW_T12 T12 VSS 10f
-CW_T13 T13 VSS 10f
-CW_T14 T14 VSS 10f
 .ends dietra_core

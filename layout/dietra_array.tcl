@@ -129,6 +129,13 @@ set CMAP {
   {E 0 P 6 a P e b P 7 3 P 2 E}
   {E 1 P 5 9 P d c P 8 4 P D E}
 }
+# revision 4: MPD's drain bar (met4 width in um: 2.6 mA at 16 LSB, 20 uA, against the kit's 6.8 mA/um
+# at Tj 90 C) and the height of the
+# channel left for the core's gain stages between the clamp band and the cascode rows
+set PB_BAR_W 6.0
+set SRC_STEP 2.0    ;# copy and MPD fingers: a source via stack every SRC_STEP um along each strip
+set VDD_PITCH 3.0   ;# grid of the VDD plate's via stacks over the copy rows
+set GAINCH 20.0
 set TRACKS 6        ;# met2 tracks beside each unit column (the map's largest net count)
 set PITCH_TR 0.6    ;# track pitch (tracks 0.2 wide, 0.4 apart: less X[k] capacitance)
 
@@ -483,7 +490,11 @@ v1 $XIREF $YI
 # over MC[k]'s middle drain, so C[k] is the same short vertical met2 wire for every k;
 # above them MPD's cascodes (drains on PB); gates on VCP; nwell tapped to VDD above
 # ----------------------------------------------------------------------------------------
-set YC [expr {$YKTOP + 2.0}]
+# the gain channel (revision 4): left empty here for the core's 15 gain stages and their T[k]
+# tracks (layout/dietra_core.tcl); every C[k] wire crosses it to its cascode's drain bar
+set YG0 [expr {$YKTOP + 1.0}]
+set YG1 [expr {$YG0 + $GAINCH}]
+set YC [expr {$YG1 + 1.0}]
 set WC [bbw casc]
 set HC [bbh casc]
 array set CRISE {}
@@ -537,11 +548,29 @@ foreach key [array names CS] {
     if {[string match P* $key]} {set yl $YVCP2} else {set yl $YVCP1}
     rect metal1 [expr {$xm-.15}] $gy1 [expr {$xm+.15}] $yl
 }
-# MPD cascodes' drains: one PB bar to the net column
+# MPD cascodes' drains (R31, revision 4): MPD's whole current, up to 16 LSB through each of
+# its fingers (2.6 mA at 20 uA), on a wide met4 bar (PB_BAR_W) fed at its left end, the
+# Kelvin point KPB: the PB port, where the input's current enters. The current leaves the
+# bar through a via stack on every drain strip of MPD's cascodes (clear of the copy cascodes'
+# met3 rises). The gates of the copies and of MPD's fingers hang on a met2 column that leaves
+# KPB and carries no DC current (below, with the copy rows); nothing else joins the bar, so no
+# gate tap sees the bar's drop.
 set d0 $CS(P0)
 set YPBB [expr {$YC2 - 0.1}]
-hline metal1 [lindex [lindex [dict get $d0 s] 1] 0] $XCEND $YPBB 0.3
-tocol PB $YPBB 1 $XCEND
+set XPBK -1.5
+set XPBE [lindex [dict get $CS(P[expr {$NMPD-1}]) bb] 2]
+hline metal1 [lindex [lindex [dict get $d0 s] 1] 0] $XPBE $YPBB 0.3
+hline metal4 $XPBK $XPBE $YPBB $PB_BAR_W
+set npbv 0
+for {set f 0} {$f < $NMPD} {incr f} {
+    foreach st [pick $CS(P$f) 1] {
+        set x [lindex $st 0]; set ok 1
+        foreach r $RX1 {if {abs($x-$r) < 1.0} {set ok 0}}
+        if {$ok} {stack $x $YPBB 1 4; incr npbv}
+    }
+}
+if {$npbv < 2*$NMPD} {error "PB bar: only $npbv via stacks to MPD's cascodes"}
+stack $XPBK $YPBB 2 4
 set xv1 0.5
 hline metal1 $xv1 $XCEND $YVCP1 0.3
 tocol VCP $YVCP1 1 $XCEND
@@ -610,6 +639,7 @@ proc sitecell {name dummy} {
     set SITE($name,v) [list $vb $yv]
     set SITE($name,sx) {}
     foreach st [pick $d 0] {lappend SITE($name,sx) [lindex $st 0]}
+    set SITE($name,ss) [pick $d 0]
     select top cell
     set SITE($name,bb) [box values]
 }
@@ -631,6 +661,8 @@ set XPEND [expr {$XP0 + $ncol*$CPX}]
 set yrow $YPA
 set rowi 0
 set DROPSTACKS {}
+set DROPM4 {}
+set SRCSTACKS {}
 set VDDPLANES {}
 foreach row [lreverse $CMAP] {
     # rows bottom (A) first: tap rail, sites, PB line
@@ -638,7 +670,9 @@ foreach row [lreverse $CMAP] {
     tocol VDD [expr {$yrow+.3}] 1 $XPEND
     set Y0 [expr {$yrow + 1.0}]
     set ypb [expr {$Y0 + $SH + 0.5}]
-    hline metal1 $XP0 $XPEND $ypb 0.3
+    hline metal1 $XPBK $XPEND $ypb 0.3
+    v1 $XPBK $ypb
+    set YPBTOP $ypb
     tocol PB $ypb 1 $XPEND
     set i 0
     foreach lab $row {
@@ -652,10 +686,18 @@ foreach row [lreverse $CMAP] {
         lassign [s2t $cn $X0 $Y0 $vb $yv] x y
         vline metal1 $x [expr {$yrow+.3}] [expr {$y+.15}] 0.3
         if {$cn eq "dietra_copy_dummy"} continue
-        # sources also to the row's VDD plane (met3), on every source strip
-        foreach xs $SITE($cn,sx) {
+        # sources also to the row's VDD plane (met3), on every source strip: at the bar's end
+        # and (revision 4, R31) every SRC_STEP um along the strip, clear of the drain bar, so
+        # a finger's own source drop stays small at any current (placed after the rows, clear
+        # of the drain drops)
+        lassign $SITE($cn,d) da db ydb
+        foreach st $SITE($cn,ss) {
+            lassign $st xs yl yh
             lassign [s2t $cn $X0 $Y0 $xs $yv] x y
             stack $x $y 1 3
+            for {set ly [expr {$yl + 0.6}]} {$ly < $ydb - 0.9} {set ly [expr {$ly + $SRC_STEP}]} {
+                lappend SRCSTACKS [s2t $cn $X0 $Y0 $xs $ly]
+            }
         }
         # gate bar's upper end up to the PB line
         lassign $SITE($cn,g) gx1 yg
@@ -681,6 +723,8 @@ foreach row [lreverse $CMAP] {
         lappend DROPSTACKS [list $xb $yb]
         if {$xdrop != $xb} {hline metal4 $xb $xdrop $yb 0.5}
         vline metal4 $xdrop $yt $yb 0.5
+        lappend DROPM4 [list [expr {min($xb,$xdrop)-.25}] [expr {$yb-.25}] [expr {max($xb,$xdrop)+.25}] [expr {$yb+.25}]]
+        lappend DROPM4 [list [expr {$xdrop-.25}] [expr {$yt-.25}] [expr {$xdrop+.25}] [expr {$yb+.25}]]
         stack $xdrop $yt 2 4
         yuse $yt $xdrop
     }
@@ -701,6 +745,16 @@ foreach row [lreverse $CMAP] {
 taprail n $XP0 $XPEND [expr {$yrow+.3}]
 tocol VDD [expr {$yrow+.3}] 1 $XPEND
 set YPTOP [expr {$yrow + 0.9}]
+set nsrc 0
+foreach st $SRCSTACKS {
+    lassign $st x y; set ok 1
+    foreach dp $DROPSTACKS {lassign $dp xd yd; if {abs($x-$xd) < 1.4 && abs($y-$yd) < 1.4} {set ok 0}}
+    if {$ok} {stack $x $y 1 3; incr nsrc}
+}
+puts "copy rows: $nsrc source via stacks along the strips"
+# the gates' PB column (met2, no DC current) from the Kelvin point up past both rows' PB lines;
+# the rows' lines also meet at the right in the PB net column (gates only there too)
+vline metal2 $XPBK [expr {$YPBB-.3}] [expr {$YPBTOP+.3}] 0.4
 # Y tracks
 foreach key [array names YSPAN *,a] {
     set yt [string range $key 0 end-2]
@@ -1001,16 +1055,74 @@ foreach st $DROPSTACKS {
     erase via3
     stack $x $y 2 4
 }
+# VDD plate (revision 4, R31): met5 over both copy rows, on every free spot of a VDD_PITCH
+# grid a via stack down to the rows' met3 sheets (clear of the drain drops' met4), and on
+# the VDD column; the VDD port is on the plate. The copies' and MPD's sources then hang on
+# a sheet of met3 and met5 in parallel, fed along its whole height at the right edge.
+proc m4free {x y} {
+    global DROPM4
+    foreach r $DROPM4 {
+        lassign $r a b c d
+        if {$x + 0.9 > $a && $x - 0.9 < $c && $y + 0.9 > $b && $y - 0.9 < $d} {return 0}
+    }
+    return 1
+}
+proc v4a {x y} {
+    v3 $x $y
+    rect metal4 [expr {$x-.6}] [expr {$y-.6}] [expr {$x+.6}] [expr {$y+.6}]
+    rect metal5 [expr {$x-.8}] [expr {$y-.8}] [expr {$x+.8}] [expr {$y+.8}]
+    rect via4   [expr {$x-.59}] [expr {$y-.59}] [expr {$x+.59}] [expr {$y+.59}]
+}
+set XVE [expr {$COLX(XR) + 0.3}]
+set YVP1 [lindex [lindex $VDDPLANES 0] 0]
+set YVP2 [lindex [lindex $VDDPLANES end] 1]
+rect metal5 [expr {$XP0-.5}] $YVP1 $XVE $YVP2
+set nv4 0
+foreach pl $VDDPLANES {
+    lassign $pl ya yb
+    for {set x [expr {$XP0 + 1.0}]} {$x < $COLX(VDD) - 1.5} {set x [expr {$x + $VDD_PITCH}]} {
+        for {set y [expr {$ya + 1.0}]} {$y < $yb - 0.9} {set y [expr {$y + $VDD_PITCH}]} {
+            if {[m4free $x $y]} {v4a $x $y; incr nv4}
+        }
+    }
+    for {set y [expr {$ya + 1.0}]} {$y < $yb - 0.9} {set y [expr {$y + 2.0}]} {v4a $COLX(VDD) $y; incr nv4}
+}
+puts "VDD plate: $nv4 via stacks to the copy rows' sheets and the VDD column"
 # ports
-lab PB metal3 $COLX(PB) $COLY(PB,b)
+lab PB metal4 $XPBK $YPBB
 lab IREF metal3 $COLX(IREF) $COLY(IREF,b)
-lab VDD metal3 $COLX(VDD) $COLY(VDD,b)
+lab VDD metal5 [expr {$XVE - 1.0}] [expr {($YVP1+$YVP2)/2.}]
 lab VSS metal3 $COLX(VSS) $COLY(VSS,b)
 
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "dietra_array: %.1f x %.1f um" [expr {$bx2-$bx1}] [expr {$by2-$by1}]]
+# the places the core script (layout/dietra_core.tcl) connects to, in the array's own um:
+# bbox; the gain channel; each C[k] wire (x, y from, y to); the ports (x, y, layer); each net
+# column (x, y from, y to)
+set f [open dietra_array.geom w]
+puts $f [format "bbox %.3f %.3f %.3f %.3f" $bx1 $by1 $bx2 $by2]
+puts $f [format "channel %.3f %.3f %.3f %.3f" 0 $YG0 $XKEND $YG1]
+for {set k 0} {$k < $NGROUPS} {incr k} {
+    lassign $MCD($k) xcd ymc
+    puts $f [format "cwire %d %.3f %.3f %.3f" $k $xcd $ymc $YCD]
+}
+puts $f [format "port PB %.3f %.3f metal4" $XPBK $YPBB]
+foreach n {IREF VSS} {puts $f [format "port %s %.3f %.3f metal3" $n $COLX($n) $COLY($n,b)]}
+puts $f [format "port VDD %.3f %.3f metal5" [expr {$XVE - 1.0}] [expr {($YVP1+$YVP2)/2.}]]
+puts $f [format "vddplate %.3f %.3f %.3f %.3f" [expr {$XP0-.5}] $YVP1 $XVE $YVP2]
+# met4 lines that run to a net column (the keepers' VDD lines, the MIMs' top plates): the
+# core keeps its own met4 off them by the column
+foreach t $TOCOL {lassign $t n y layer xf; if {$layer == 4} {puts $f [format "m4line %s %.3f %.3f" $n $y $COLX($n)]}}
+foreach n $NETCOLS {puts $f [format "column %s %.3f %.3f %.3f" $n $COLX($n) $COLY($n,a) $COLY($n,b)]}
+# the slots' IREF line and VSS tap rail (met1, left ends), the pedestal sinks' row (bottom of
+# XP's cell), and each copy row's VDD sheet (met3, x from, y from, y to)
+puts $f [format "line IREF %.3f %.3f" [expr {$XIREF-.2}] $YI]
+puts $f [format "line VSS %.3f %.3f" [expr {$XVSSL-.5}] [expr {$YK+.3}]]
+puts $f [format "xprow %.3f %.3f" $SLOTX(0) $YXP]
+foreach pl $VDDPLANES {lassign $pl ya yb; puts $f [format "vddsheet %.3f %.3f %.3f" [expr {$XP0-.5}] $ya $yb]}
+close $f
 puts "unit pitch $PX x $PY um; copy site $CPX x $SH um; C\[k\] wire (MC drain bar to cascode drain) [format %.2f $CWIRE] um for every k"
-writeall force dietra_array
+writeall force
 gds write dietra_array.gds
 quit -noprompt

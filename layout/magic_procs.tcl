@@ -52,11 +52,22 @@ proc lab {name layer x y} {
 # device cells from the kit's procedures (w per finger, as Magic's generator takes it)
 # ----------------------------------------------------------------------------------------
 array set DEV {}
+# The generator names its cells after the kit device and a suffix that a new Magic process
+# may give again: a script that shares its folder with another (the core loads the array's,
+# the input's, the gain stage's and the pedestal's cells from build/layout) sets CELLPREFIX,
+# and its device cells are renamed with it before they are written.
+proc uniquecell {g} {
+    if {![info exists ::CELLPREFIX] || $::CELLPREFIX eq ""} {return $g}
+    set n "${::CELLPREFIX}_$g"
+    cellname rename $g $n
+    return $n
+}
 proc mkdev {key model wf l nf} {
     global DEV
     if {[info exists DEV($key,cell)]} {return}
     set g [magic::gencell_makecell sky130::sky130_fd_pr__$model \
                w $wf l $l nf $nf guard 0 topc 1 botc 0]
+    set g [uniquecell $g]
     set DEV($key,cell) $g
     set DEV($key,nf) $nf
 }

@@ -6,6 +6,7 @@ this one description rather than typed 300 times. Run: python3 scripts/gen_array
 (from the repository root). The output is committed with this generator.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,12 +16,31 @@ KEEPER = (4.0, 1.0)    # nfet_01v8 W, L per unit of group current; source on C[k
 PEDESTAL = (8.0, 5.0)  # nfet_01v8 W, L: one unit (0.5 LSB), cancels the input pedestal P = 0.5 LSB (R23)
 CLAMP = (20.0, 2.0, 2)  # pfet_01v8_lvt W, L, nf of each high clamp (bulk on its source C[k])
 LIMIT = (3.0, 1.5)     # nfet_01v8 W, L of each clamp's limit source: 1.5 x MLD, I_LIM = 0.75 LSB
-INV1 = ((1.0, 0.15), (2.0, 0.15))  # INV1 of dietra_gain (P1, N1): the trip-level replica copies it
+GAIN_SCH = "xschem/dietra_gain.sch"  # INV1 (P1, N1) is stated there alone: the trip-level replica copies it
 N_MPD = 8              # MPD fingers: the turnaround leg runs at N x I_in (R2, R17)
 COPY_CASCODE = (120, 1.0, 12)  # pfet_01v8_lvt W, L, nf of each copy cascode and each MPD cascode finger
 VCP_DIODE = (1.0, 2.0)  # pfet_01v8_lvt W, L of the copy-cascode bias diode, at I_REF/2
 DUMMY_UNITS = 94       # 18 x 18 unit sites: 230 active units (225 + MNR 2 + bias 3) and 94 dummies
 DUMMY_COPIES = 5       # two PMOS rows of 14 sites: 23 active (15 copies, 8 MPD fingers) and 5 dummies
+
+
+def inv1_sizes(sch):
+    """(W, L) of INV1's P1 and N1, read from the gain stage's xschem schematic.
+
+    The array's INV1 replica (MRP, MRN) must equal them (R28); the sizes are stated once,
+    in the schematic. A missing device or a W or L that is not a plain number fails."""
+    text = Path(sch).read_text()
+    sizes = {}
+    for name in ("P1", "N1"):
+        m = re.search(r"^C \{sky130_fd_pr/[pn]fet_01v8\.sym\}[^{]*\{name=" + name + r"\n(.*?)\n\}", text, re.M | re.S)
+        if not m:
+            raise SystemExit(f"{sch}: no device {name}")
+        params = dict(re.findall(r"^(W|L)=(\S+)$", m.group(1), re.M))
+        try:
+            sizes[name] = (float(params["W"]), float(params["L"]))
+        except (KeyError, ValueError):
+            raise SystemExit(f"{sch}: {name} has no plain W and L")
+    return sizes["P1"], sizes["N1"]
 
 
 def fet(name, d, g, s, b, model, w, l, nf=1):
@@ -85,7 +105,7 @@ def main(out):
         lines.append(f"* high clamp (bulk on C{k}) and its limit source, the same for every k")
         lines.append(fet(f"MH{k}", f"L{k}", "VH", f"C{k}", f"C{k}", "pfet_01v8_lvt", *CLAMP))
         lines.append(fet(f"ML{k}", f"L{k}", "VL", "VSS", "VSS", "nfet_01v8", *LIMIT))
-    (p1w, p1l), (n1w, n1l) = INV1
+    (p1w, p1l), (n1w, n1l) = inv1_sizes(GAIN_SCH)
     lines += [
         "* Bias from NB: two units sink I_REF from MBP; MBP2 and MBP4 mirror I_REF/2, MBP3 I_REF/190.",
         "XUB1 PBI IREF VSS dietra_unit",
