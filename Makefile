@@ -107,7 +107,7 @@ unit-tests: netlists
 	python3 tests/test_model.py
 	python3 tests/test_run_times.py
 	python3 tests/test_ir.py
-	python3 tests/test_ir_thresholds.py
+	python3 tests/test_core_measures.py
 
 # The three configurations at once (R24): the drawn array's and the core's runs fill the cores
 # that the main configuration's last runs leave idle. Their logs are printed once all have ended.

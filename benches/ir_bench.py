@@ -38,7 +38,6 @@ no device, ngspice failing, a missing voltage): a message on stderr, no figure, 
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,22 +47,13 @@ CORE = "dietra_core"
 CORE_PORTS = ["anode", "iref"] + [f"t{k}" for k in range(NCMP)] + ["vdd", "vss"]
 GATE_PB = {"pb"}
 GATE_NB = {"iref", "nb"}          # the array's NB is its IREF port
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 ELEMENTS = set("abcdefghijklmnopqrstuvwxyz")   # element letters SPICE knows (any letter)
 
-
-class BenchError(Exception):
-    """The bench can't give its figures: it prints nothing more and exits 1."""
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix: '20u' -> 2e-5, '1.8' -> 1.8."""
-    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-zA-Z]*\s*",
-                     str(text).lower())
-    if not m:
-        raise BenchError(f"not a number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+# The command benches share their failure, number reading, environment and ngspice run with
+# the model bench (benches/model_bench.py).
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_bench import BenchError, spice_number  # noqa: E402
+import model_bench  # noqa: E402
 
 
 # ----------------------------------------------------------------------------------------
@@ -397,15 +387,9 @@ def deck(env, ports):
 
 def ngspice(env, ports):
     d = Path(env["dir"])
-    (d / "ir.sp").write_text(deck(env, ports))
     (d / "ir.raw").unlink(missing_ok=True)
-    with open(d / "ir.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "ir.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-    text = (d / "ir.log").read_text(errors="replace")
-    if rc != 0:
-        raise BenchError(f"ngspice ir.sp exited {rc} (ir.log)")
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|no convergence|singular", ln, re.I) and "gmin" not in ln.lower()]
+    text = model_bench.ngspice(env, "ir", deck(env, ports), ["ir.raw"])
+    bad = [ln for ln in text.splitlines() if re.search(r"no convergence|singular", ln, re.I)]
     if bad:
         raise BenchError(f"ngspice ir.sp: {bad[0].strip()}")
     v = read_raw(d / "ir.raw")
@@ -416,22 +400,12 @@ def ngspice(env, ports):
 
 
 def environment():
-    env = {}
-    for key in ("HEADER", "NETLIST", "DIR", "VDD", "IREF"):
-        val = os.environ.get(f"SIGNOFF_{key}")
-        if not val:
-            raise BenchError(f"SIGNOFF_{key} not set")
-        env[key.lower()] = val
-    env["vdd"] = spice_number(env["vdd"])
-    env["iref"] = spice_number(env["iref"])
+    """The model bench's environment (SIGNOFF_*, one thread, hsa), with the header and the
+    netlist as absolute paths (ngspice runs in SIGNOFF_DIR)."""
+    Path(os.environ.get("SIGNOFF_DIR") or ".").mkdir(parents=True, exist_ok=True)
+    env = model_bench.environment()
     env["header"] = str(Path(env["header"]).resolve())
     env["netlist"] = str(Path(env["netlist"]).resolve())
-    if not Path(env["header"]).is_file():
-        raise BenchError(f"{env['header']}: missing")
-    Path(env["dir"]).mkdir(parents=True, exist_ok=True)
-    # one thread a run; the kit's models with ngspice's hsa compatibility, as in signoff's runs
-    Path(env["dir"], ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     return env
 
 

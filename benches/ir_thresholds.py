@@ -27,7 +27,6 @@ LSB against I_REF). Any failure: a message on stderr, no figure, exit 1.
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -172,16 +171,10 @@ def main(argv):
     groups = devices(subs)
     probes = sorted({probe(d) for key in groups for g in groups[key] for d in g})
     d = Path(env["dir"])
-    (d / "thresholds.sp").write_text(deck(env, subs[ib.CORE]["ports"], probes))
     (d / "thresholds.raw").unlink(missing_ok=True)
-    with open(d / "thresholds.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "thresholds.sp"], cwd=d, stdout=log,
-                             stderr=subprocess.STDOUT)
-    text = (d / "thresholds.log").read_text(errors="replace")
-    if rc != 0:
-        raise ib.BenchError(f"ngspice thresholds.sp exited {rc} (thresholds.log)")
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|no convergence|singular", ln, re.I) and "gmin" not in ln.lower()]
+    text = ib.model_bench.ngspice(env, "thresholds", deck(env, subs[ib.CORE]["ports"], probes),
+                                  ["thresholds.raw"])
+    bad = [ln for ln in text.splitlines() if re.search(r"no convergence|singular", ln, re.I)]
     if bad:
         raise ib.BenchError(f"ngspice thresholds.sp: {bad[0].strip()}")
     t = thresholds(groups, read_sweep(d / "thresholds.raw", probes), env["iref"])

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the array's layout picture for the datasheet: python3 layout/png.py GDS PNG.
+"""Draws a layout picture (the array, the core) for the README and the datasheet:
+python3 layout/png.py GDS PNG.
 
 KLayout's own renderer (the klayout module of $PYTHON_EXE), a few drawn layers in the
 kit's usual colours, no hierarchy frames. Kept small: about 900 pixels wide.
@@ -18,6 +19,7 @@ LAYERS = [
     ((69, 20), 0xff66cc, 0xff66cc, 2),    # met2
     ((70, 20), 0x00cccc, 0x00cccc, 3),    # met3
     ((71, 20), 0x888800, 0x888800, 4),    # met4
+    ((72, 20), 0xff8c00, 0xff8c00, 1),    # met5 (outline only: the supply bars and plate)
     ((89, 44), 0xffaa00, 0xff8800, 6),    # capm (MIM)
 ]
 

@@ -1,21 +1,29 @@
 # DIETRA datasheet: doc/datasheet.md (generated, committed with its generator
 # scripts/datasheet.py) from the outputs of a whole sign-off run, and its plots.
 # Included by the top Makefile; run from the repository root. Not run by CI.
-#   make datasheet         doc/datasheet.md from SPEC and ARRAY_SPEC (spec/ of a whole
-#                          `signoff run` of signoff/dietra.toml and signoff/dietra_array.toml)
-#                          and the wake runs in WAKE; RUN_COMMIT and RUN_DATE name the run;
+#   make datasheet         doc/datasheet.md from SPEC, ARRAY_SPEC and CORE_SPEC (spec/ of a
+#                          whole `signoff run` of signoff/dietra.toml, signoff/dietra_array.toml
+#                          and signoff/dietra_core.toml, the core extracted with wire resistance:
+#                          its rows, report and the ir bench's runs) and the wake runs in WAKE;
+#                          RUN_COMMIT and RUN_DATE name the run; IR is doc/ir.md (`make ir`, the
+#                          thresholds on the resistive and C-only extractions), required;
 #                          the keeper and fall runs (no row) from KEEPER and FALL, all six of
 #                          each (tt, ss_cold, ff_hot x 5, 20 uA), made by the Makefile's
-#                          `make keeper` and `make fall`; each section dates its runs itself
+#                          `make keeper` and `make fall`; each section dates its runs itself;
+#                          the layout pictures doc/dietra_{array,core}_layout.png (make
+#                          layout-png) go in when they are there
 #   make datasheet-wake    the wake bench (no row) at tt, ss_cold, ff_hot, 5 and 20 uA, one run
 #                          at a time, into WAKE
 #   make datasheet-plots   doc/datasheet_*.png: reruns the step deck of SPEC at tt, 20 uA with a
 #                          wrdata, then draws (installs matplotlib with pip if it is missing)
 # For instance: make datasheet SPEC=/path/build/signoff/dietra/spec \
-#   ARRAY_SPEC=/path/build/signoff/dietra_array/spec RUN_COMMIT=09d1b0c RUN_DATE=2026-12-24
+#   ARRAY_SPEC=/path/build/signoff/dietra_array/spec CORE_SPEC=/path/build/signoff/dietra_core/spec \
+#   RUN_COMMIT=09d1b0c RUN_DATE=2026-12-24
 
 SPEC ?= build/signoff/dietra/spec
 ARRAY_SPEC ?= build/signoff/dietra_array/spec
+CORE_SPEC ?= build/signoff/dietra_core/spec
+IR ?= doc/ir.md
 WAKE ?= build/datasheet/wake
 KEEPER ?= build/keeper
 FALL ?= build/fall
@@ -29,8 +37,9 @@ RUN_DATE ?= $(shell date -u -r $(SPEC)/table.md +%Y-%m-%d 2>/dev/null || echo un
 
 .PHONY: datasheet datasheet-wake datasheet-plots
 datasheet:
-	python3 scripts/datasheet.py --spec $(SPEC) --array-spec $(ARRAY_SPEC) --wake $(WAKE) \
-	  --keeper $(KEEPER) --fall $(FALL) --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)" --out doc/datasheet.md
+	python3 scripts/datasheet.py --spec $(SPEC) --array-spec $(ARRAY_SPEC) --core-spec $(CORE_SPEC) \
+	  --ir $(IR) --wake $(WAKE) --keeper $(KEEPER) --fall $(FALL) --commit "$(RUN_COMMIT)" \
+	  --date "$(RUN_DATE)" --out doc/datasheet.md
 
 datasheet-wake: netlists
 	@mkdir -p $(WAKE)

@@ -6,13 +6,20 @@ Reads (all paths relative to the repository root unless absolute):
                       table.md, values.csv and the run folders BENCH/CORNER_iref_I[_sample_N]/
                       (run.log, cells.spice); the netlists simulated are DIR/../netlists/
   --array-spec DIR    the same for signoff/dietra_array.toml (the drawn array's configuration)
-  --config, --array-config   the two configurations that the run used (their includes are
-                      followed), which name each row, its figure, unit, conditions and origin
+  --core-spec DIR     the same for signoff/dietra_core.toml (the drawn core extracted with wire
+                      resistance): its rows, report.json, and the ir bench's command.log at
+                      each place of the row ir_mirror (the per-copy and per-group differences)
+  --config, --array-config, --core-config   the three configurations that the run used (their
+                      includes are followed), which name each row, its figure, unit, conditions
+                      and origin; a cell entry with parasitics = "rc" names the cells whose
+                      netlist in that run is the extraction with wire resistance
   --wake DIR          the wake bench's runs (signoff sim ... wake --out DIR/wake_C_I)
   --keeper DIR        the keeper bench's runs (make keeper: DIR/C_I/spec/keeper/C_iref_I/run.log)
   --fall DIR          the fall bench's runs (make fall: DIR/C_I/spec/fall/C_iref_I/run.log);
                       both at tt, ss_cold, ff_hot x 5, 20 uA, and all six must be there
   --crossings FILE    doc/crossings.md (the crossing corners' record)
+  --ir FILE           doc/ir.md (make ir: the 15 thresholds on the core's resistive and C-only
+                      extractions side by side, written by scripts/ir_table.py); required
   --readme FILE       README.md (the block diagram is taken from it)
   --top FILE          cells/dietra.spice (the pins are read from its .subckt line)
   --pending FILE      signoff/pending (open items named beside rows)
@@ -24,7 +31,9 @@ Sources: signoff's table.md and values.csv say "schematic" for every row of a co
 of kind models, also where a cell has a layout key and its extraction was simulated in its
 place; so each row's source is named from what its run simulated: the first line of each
 netlist in netlists/ ('* CELL, extracted by Magic', or a CELL.schematic.spice) and the cell
-heads of the cells.spice in the row's run folder.
+heads of the cells.spice in the row's run folder. Magic's first line is the same with and
+without wire resistance, so a configuration's cell entry with parasitics = "rc" says which:
+its source reads "extracted with wire resistance", and its run must hold that cell extracted.
 
 Standard library only (Python 3.11 or later, for tomllib). Exits non-zero, and writes nothing, when an input is missing or
 garbled: no table.md or values.csv, a table line or status it can't parse, a value that is
@@ -33,7 +42,10 @@ values (or values under a row marked not measured), a netlist whose first line n
 source, a run log without a figure that it must hold (or with a figure that is not a finite
 number), a keeper or fall run missing at one of its six corners and I_REF, a keeper log whose
 _max is not the largest of its figures, a fall log with neither fall_ns nor the line saying
-that comparator 0 was not released.
+that comparator 0 was not released, an ir.md whose tables can't be read (a threshold missing,
+not a number, a difference that is not the two thresholds' difference), an ir run's
+command.log without all 15 copy and 15 group lines, or whose figures are not the largest of
+those lines or differ from values.csv.
 """
 
 import argparse
@@ -41,6 +53,7 @@ import csv
 import datetime
 import json
 import math
+import os
 import re
 import statistics
 import sys
@@ -54,8 +67,11 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the (schematic|layout))?( \(stretch\))?$")
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<conds>(?: [a-z_]+=[^ ,]+)*)"
                    r"(?: sample (?P<sample>\d+))?(?:, (?P<stat>.+))?$")
-# Figures of command benches stand on no transistor netlist.
-COMMAND_SOURCE = {"model": "model against the transistor ramp (extracted dietra_array)",
+# Figures of command benches: what each simulates, in words (command_source adds what the
+# configuration's netlists say where the bench's cells depend on them).
+COMMAND_SOURCE = {"model": "model against the transistor ramp",
+                  "ir": "operating point on the core's resistive extraction",
+                  "thresholds": "DC sweeps of the 15 thresholds",
                   "encoder_bench": "model and RTL (Icarus)",
                   "encoder_reset": "RTL, synthesised and routed kit gates (Icarus)",
                   "flow": "routed netlist (OpenROAD; Liberty ss 1.60 V 100 C, ff 1.95 V -40 C)"}
@@ -312,11 +328,55 @@ def cells_of_run(folder):
     return cells
 
 
+WIRE_R = ", with wire resistance"   # added to a cell's source where its entry says parasitics = "rc"
+
+
+def drawn_text(cells, sources):
+    """'extracted (A, B)', 'extracted with wire resistance (C)' or both, for the cells given."""
+    c_only = [cell for cell in cells if not sources[cell].endswith(WIRE_R)]
+    resistive = [cell for cell in cells if sources[cell].endswith(WIRE_R)]
+    parts = []
+    if c_only:
+        parts.append("extracted (" + ", ".join(c_only) + ")")
+    if resistive:
+        parts.append("extracted with wire resistance (" + ", ".join(resistive) + ")")
+    return "; ".join(parts)
+
+
+def cell_word(cell, sources):
+    """A cell as a sentence names it with its run's netlist: 'the extracted dietra_array'."""
+    source = sources.get(cell)
+    if source is None:
+        return f"{cell} (not among the run's netlists)"
+    if source.endswith(WIRE_R):
+        return f"{cell}'s extraction with wire resistance"
+    return f"the extracted {cell}" if source.startswith("extracted") else f"{cell}'s schematic"
+
+
+def command_source(bench, sources):
+    """The source of a command bench's figure: its words, and for the benches that simulate the
+    core, which netlist of it the configuration's run held (the ir bench must have the resistive
+    extraction: its figure means nothing on a netlist whose nets are single nodes)."""
+    text = COMMAND_SOURCE[bench]
+    if bench == "model":
+        return (f"{text} on {cell_word('dietra_core', sources)} (block runs on "
+                + ", ".join(cell_word(cell, sources) for cell in ("dietra_input", "dietra_array", "dietra_gain"))
+                + ")")
+    if bench == "ir":
+        if not sources.get("dietra_core", "").endswith(WIRE_R):
+            raise InputError("the ir bench's row stands in a configuration whose run did not extract "
+                             "dietra_core with wire resistance (its cell entry: parasitics = \"rc\")")
+        return text
+    if bench == "thresholds":
+        return f"{text} on {cell_word('dietra_core', sources)}"
+    return text
+
+
 def row_source(row, spec_dir, places, sources):
     """A row's source word: model, RTL, routed netlist, 'extracted' or 'schematic'."""
     bench = row["figure"].split(".")[0]
     if bench in COMMAND_SOURCE:
-        return COMMAND_SOURCE[bench]
+        return command_source(bench, sources)
     cells = None
     for where in places:
         cells = cells_of_run(Path(spec_dir) / bench / run_folder(where))
@@ -327,7 +387,7 @@ def row_source(row, spec_dir, places, sources):
     drawn = sorted(cell for cell in cells if cell in sources and sources[cell].startswith("extracted")
                    and cells[cell].startswith("extracted"))
     if drawn:
-        return "extracted (" + ", ".join(drawn) + ")"
+        return drawn_text(drawn, sources)
     return "schematic"
 
 
@@ -636,7 +696,7 @@ def bench_source(runs, sources):
     drawn = sorted({cell for run_cells in runs for cell, source in (run_cells or {}).items()
                     if source.startswith("extracted") and cell in sources})
     if drawn:
-        return "extracted (" + ", ".join(drawn) + ")"
+        return drawn_text(drawn, sources)
     return "schematic" if runs and all(runs) else "not recorded in the run"
 
 
@@ -728,6 +788,218 @@ def png_source(path):
     return None
 
 
+# ---------------------------------------------------------------- wire resistance (R31)
+
+NCMP = 15
+IR_FIGURES = ["ir_copy_mv", "ir_group_mv", "ir_mv", "pb_tap_mv", "nb_tap_mv"]
+# benches/ir_bench.py's comment lines: each copy's and each sink group's signed difference.
+IR_LINE = re.compile(r"^\* (copy|group) (\d+) - (MPD|MNR): ([-+]?[0-9.]+(?:[eE][-+]?\d+)?) mV$")
+IR_TABLE_HEAD = "| k | T_k, resistive (LSB) | T_k, C only (LSB) | difference (LSB) |"
+IR_SUMMARY = {"largest DNL (LSB)": "dnl", "largest INL (LSB)": "inl", "endpoint gain (%)": "gain"}
+# Printed to 4 decimals: a figure and the largest of its lines agree within that rounding.
+IR_ROUNDING_MV = 1e-4
+
+
+def mark_wire_resistance(config, sources, netlists_dir):
+    """Marks in sources the cells that the configuration extracts with wire resistance (a cell
+    entry with parasitics = "rc"); each must stand extracted in the run's netlists."""
+    for cell in config.get("cell", []):
+        if cell.get("parasitics") != "rc":
+            continue
+        name = cell["name"]
+        if not sources.get(name, "").startswith("extracted"):
+            raise InputError(f"{netlists_dir}: the configuration extracts {name} with wire resistance "
+                             f"(parasitics = \"rc\"), but the run's netlist of it is "
+                             f"{sources.get(name, 'missing')!r}")
+        sources[name] += WIRE_R
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "rc"]
+
+
+def ir_run(path):
+    """One ir bench run's command.log: its figures, the 15 copy and 15 group differences (mV)
+    and the device counts' comment. A line '* copy ...' or '* group ...' that can't be read, one
+    missing or twice, a figure missing, or a figure that is not the largest of its lines fails."""
+    figures, text = bench_figures(path)
+    missing = [name for name in IR_FIGURES if name not in figures]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)} printed{refusals(text)}")
+    diffs = {"copy": {}, "group": {}}
+    devices = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("* devices found:"):
+            devices = line[len("* devices found:"):].strip()
+        if not re.match(r"^\* (copy|group) ", line):
+            continue
+        match = IR_LINE.match(line)
+        if not match or (match.group(1), match.group(3)) not in (("copy", "MPD"), ("group", "MNR")):
+            raise InputError(f"{path}: unparsed line {line!r}")
+        kind, k = match.group(1), int(match.group(2))
+        if k >= NCMP or k in diffs[kind]:
+            raise InputError(f"{path}: {kind} {k} out of range or printed twice")
+        diffs[kind][k] = finite_number(match.group(4), f"{path}: {line!r}")
+    for kind in diffs:
+        absent = [str(k) for k in range(NCMP) if k not in diffs[kind]]
+        if absent:
+            raise InputError(f"{path}: no line for {kind} {', '.join(absent)}")
+    for name, kind in (("ir_copy_mv", "copy"), ("ir_group_mv", "group")):
+        top = max(abs(v) for v in diffs[kind].values())
+        if not math.isclose(figures[name], top, abs_tol=IR_ROUNDING_MV):
+            raise InputError(f"{path}: {name} = {figures[name]} is not the largest |{kind} k| ({top})")
+    if not math.isclose(figures["ir_mv"], max(figures["ir_copy_mv"], figures["ir_group_mv"]),
+                        abs_tol=IR_ROUNDING_MV):
+        raise InputError(f"{path}: ir_mv = {figures['ir_mv']} is not the larger of ir_copy_mv and ir_group_mv")
+    return {"figures": figures, "copy": diffs["copy"], "group": diffs["group"], "devices": devices, "log": path}
+
+
+def ir_runs(config, spec_dir, values):
+    """The ir bench's runs at each place of its row (values.csv): {where: ir_run}, each log's
+    ir_mv equal to the row's value there. (row, runs), or (None, {}) without an ir row."""
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] == "ir"]
+    if len(rows) > 1:
+        raise InputError(f"more than one row on the ir bench: {', '.join(row['name'] for row in rows)}")
+    if not rows:
+        return None, {}
+    row = rows[0]
+    figure = row["figure"].split(".", 1)[1]
+    if figure != "ir_mv":
+        raise InputError(f"row {row['name']}: figure {row['figure']}, this generator reads ir.ir_mv")
+    runs = {}
+    for where, value in values.get(row["name"], []):
+        log = Path(spec_dir) / "ir" / run_folder(where) / "command.log"
+        run = ir_run(log)
+        if not math.isclose(run["figures"]["ir_mv"], value, rel_tol=1e-6, abs_tol=1e-9):
+            raise InputError(f"{log}: ir_mv = {run['figures']['ir_mv']}, values.csv says {value} at {where}")
+        runs[where] = run
+    return row, runs
+
+
+def ir_record(path):
+    """doc/ir.md (scripts/ir_table.py): the 15 thresholds both ways, the summary and the runs."""
+    text = read_text(path, "the wire-resistance record (make ir)")
+    lines = [line.strip() for line in text.splitlines()]
+    if IR_TABLE_HEAD not in lines:
+        raise InputError(f"{path}: no table {IR_TABLE_HEAD!r}")
+    thresholds = {}
+    at = lines.index(IR_TABLE_HEAD) + 2
+    while at < len(lines) and lines[at].startswith("|"):
+        match = re.fullmatch(r"\| (\d+) \| (\S+) \| (\S+) \| (\S+) \|", lines[at])
+        if not match:
+            raise InputError(f"{path}: unparsed line {lines[at]!r}")
+        k = int(match.group(1))
+        if k >= NCMP or k in thresholds:
+            raise InputError(f"{path}: threshold {k} out of range or twice")
+        rc, c, diff = (finite_number(match.group(i), f"{path}: {lines[at]!r}") for i in (2, 3, 4))
+        if not math.isclose(diff, rc - c, abs_tol=1.5e-4):
+            raise InputError(f"{path}: T_{k}'s difference {diff} is not {rc} - {c}")
+        thresholds[k] = (rc, c, diff)
+        at += 1
+    absent = [str(k) for k in range(NCMP) if k not in thresholds]
+    if absent:
+        raise InputError(f"{path}: no threshold {', '.join(absent)}")
+    summary = {}
+    for line in lines:
+        match = re.fullmatch(r"\| ([^|]+?) \| (\S+) \| (\S+) \|", line)
+        if match and match.group(1) in IR_SUMMARY:
+            key = IR_SUMMARY[match.group(1)]
+            if key in summary:
+                raise InputError(f"{path}: {match.group(1)} twice")
+            summary[key] = tuple(finite_number(match.group(i), f"{path}: {line!r}") for i in (2, 3))
+    absent = [name for name, key in IR_SUMMARY.items() if key not in summary]
+    if absent:
+        raise InputError(f"{path}: no line {', '.join(absent)}")
+    runs = re.search(r"^Runs: `([^`]+)` \(resistive\) and `([^`]+)` \(C only\)\.$", text, re.M)
+    if not runs:
+        raise InputError(f"{path}: no line naming its two runs ('Runs: `...` (resistive) and `...` (C only).')")
+    return {"thresholds": thresholds, "summary": summary, "runs": (runs.group(1), runs.group(2)),
+            "path": Path(path)}
+
+
+def signed(value):
+    return ("+" if value > 0 and fmt(value) != "0" else "") + fmt(value)
+
+
+def ir_section(add, row, runs, record, args, corners, main_sources):
+    """Wire resistance (R31): the ir bench's runs of this run, and doc/ir.md's thresholds."""
+    add("## Wire resistance (R31)")
+    add("")
+    core = main_sources.get("dietra_core")
+    if core is None:
+        simulated = f"The run of {args.config} holds no netlist of dietra_core."
+    elif core.endswith(WIRE_R):
+        simulated = f"The run of {args.config} simulated dietra_core extracted with wire resistance."
+    elif core.startswith("extracted"):
+        simulated = (f"The run of {args.config} simulated dietra_core's C-only extraction, which "
+                     "treats a net as one node.")
+    else:
+        simulated = f"The run of {args.config} simulated dietra_core's schematic."
+    add(f"{simulated} The core's own configuration ({args.core_config}) extracts it with wire "
+        "resistance; its row ir_mirror judges the mirrors there, and make ir sets the thresholds "
+        "on both extractions side by side.")
+    add("")
+    add("### The mirrors' gate differences at 15 LSB (row ir_mirror)")
+    add("")
+    limit = row.get("max")
+    add("benches/ir_bench.py, one operating point at 15 LSB (ideal input and reference currents, "
+        "no mismatch) on the core's extraction with wire resistance, this run: each copy's mean "
+        "Vsg minus MPD's and each sink group's mean Vgs minus MNR's, signed, in mV (a unit at "
+        "I_REF/2 moves about 1 % per mV of Vgs, a copy at 300 uA about 1 % per mV of Vsg). "
+        "ir_mv, the row's figure, is the largest magnitude of either"
+        + (f"; budget at most {fmt(limit)} mV." if limit is not None else "."))
+    add("")
+    if not runs:
+        add(f"Row {row['name']} has no figure in this run: no differences to give.")
+        add("")
+    else:
+        places = sorted(runs, key=lambda where: place_key(where, corners))
+        add("| k | " + " | ".join(f"copy k - MPD, {say_where(w)}" for w in places) + " | "
+            + " | ".join(f"group k - MNR, {say_where(w)}" for w in places) + " |")
+        add("|---|" + "---|" * (2 * len(places)))
+        for k in range(NCMP):
+            add(f"| {k} | " + " | ".join(signed(runs[w]["copy"][k]) for w in places) + " | "
+                + " | ".join(signed(runs[w]["group"][k]) for w in places) + " |")
+        add("")
+        add("| Place | " + " | ".join(f"{name} (mV)" for name in IR_FIGURES) + " |")
+        add("|---|" + "---|" * len(IR_FIGURES))
+        for where in places:
+            f = runs[where]["figures"]
+            add(f"| {say_where(where)} | " + " | ".join(fmt(f[name]) for name in IR_FIGURES) + " |")
+        add("")
+        for where in places:
+            run = runs[where]
+            kind = "copy" if run["figures"]["ir_copy_mv"] >= run["figures"]["ir_group_mv"] else "group"
+            k = max(range(NCMP), key=lambda j: (abs(run[kind][j]), -j))
+            ok = limit is None or run["figures"]["ir_mv"] <= limit
+            add(f"- {say_where(where)}: largest {fmt(run['figures']['ir_mv'])} mV at {kind} {k}"
+                + ("" if limit is None else f", {'met' if ok else '**missed**'}") + ".")
+        devices = sorted({run["devices"] for run in runs.values() if run["devices"]})
+        add("")
+        add("Devices the bench found: " + (" / ".join(devices) if devices else "not printed") + ".")
+        add("")
+    add(f"### Thresholds with and without wire resistance ({args.ir})")
+    add("")
+    rc_name, c_name = record["runs"]
+    th = record["thresholds"]
+    k_max = max(range(NCMP), key=lambda k: (abs(th[k][2]), -k))
+    dnl, inl, gain = (record["summary"][key] for key in ("dnl", "inl", "gain"))
+    add(f"From {args.ir} (`make ir`, scripts/ir_table.py; file dated {files_dated([record['path']])}, "
+        "UTC; not part of this run): the 15 thresholds at I_REF 20 uA, tt, no mismatch, each by one "
+        "DC sweep (benches/ir_thresholds.py), on the core's extraction with wire resistance and on "
+        f"its C-only extraction; runs `{rc_name}` and `{c_name}`. DNL and INL on the endpoint LSB.")
+    add("")
+    add(f"- Largest difference: T_{k_max} {signed(th[k_max][2])} LSB (resistive {fmt(th[k_max][0])}, "
+        f"C only {fmt(th[k_max][1])} LSB).")
+    add(f"- Largest DNL: {fmt(dnl[0])} LSB resistive, {fmt(dnl[1])} LSB C only; largest INL: "
+        f"{fmt(inl[0])} LSB resistive, {fmt(inl[1])} LSB C only; endpoint gain {signed(gain[0])} % "
+        f"resistive, {signed(gain[1])} % C only.")
+    add("")
+    add("| k | T_k, resistive (LSB) | T_k, C only (LSB) | Difference (LSB) |")
+    add("|---|---|---|---|")
+    for k in range(NCMP):
+        add(f"| {k} | {th[k][0]:.4f} | {th[k][1]:.4f} | {th[k][2]:+.4f} |")
+    add("")
+
+
 def read_report(spec_dir):
     """The run's report.json beside spec/ (verdict, figures, checks), or None if there is none."""
     path = Path(spec_dir).parent / "report.json"
@@ -777,19 +1049,33 @@ def write(args):
     root = Path(args.root).resolve()
     config = load_config(root / args.config, root)
     array_config = load_config(root / args.array_config, root)
+    core_config = load_config(root / args.core_config, root)
     config_name = Path(args.config).stem
     array_name = Path(args.array_config).stem
+    core_name = Path(args.core_config).stem
     pending = read_pending(root / args.pending if args.pending else None)
     spec_dir = root / args.spec
     array_dir = root / args.array_spec
+    core_dir = root / args.core_spec
     sources = netlist_sources(spec_dir.parent / "netlists")
     array_sources = netlist_sources(array_dir.parent / "netlists")
+    core_sources = netlist_sources(core_dir.parent / "netlists")
+    for each_config, each_sources, each_dir in ((config, sources, spec_dir), (array_config, array_sources, array_dir)):
+        mark_wire_resistance(each_config, each_sources, each_dir.parent / "netlists")
+    core_resistive = mark_wire_resistance(core_config, core_sources, core_dir.parent / "netlists")
     spec_lines, project_lines, values, unmeasured, open_items = config_rows(
         config, spec_dir, pending, config_name, sources)
     array_spec, array_project, _, array_unmeasured, array_open = config_rows(
         array_config, array_dir, pending, array_name, array_sources)
-    unmeasured += array_unmeasured
-    open_items += array_open
+    core_spec, core_project, core_values, core_unmeasured, core_open = config_rows(
+        core_config, core_dir, pending, core_name, core_sources)
+    unmeasured += array_unmeasured + core_unmeasured
+    open_items += array_open + core_open
+    core_corners = [corner["name"] for corner in core_config["corner"]]
+    ir_row, ir_found = ir_runs(core_config, core_dir, core_values)
+    if ir_row is None:
+        raise InputError(f"{args.core_config}: no row on the ir bench (the wire-resistance section needs one)")
+    ir_doc = ir_record(root / args.ir)
     corners = [corner["name"] for corner in config["corner"]]
     irefs = sorted({i for row in config["spec"] for i in row_irefs(row) if i}, key=lambda i: float(i[:-1]))
     step = step_figures(spec_dir, corners, irefs) if "step_code" in values else {}
@@ -811,7 +1097,9 @@ def write(args):
     blocks = whole_run_blocks(spec_dir)
     cross = crossings(root / args.crossings)
     diagram = block_diagram(root / args.readme)
-    report_main, report_array = read_report(spec_dir), read_report(array_dir)
+    report_main, report_array, report_core = read_report(spec_dir), read_report(array_dir), read_report(core_dir)
+    core_words = (f"the drawn core, kind {core_config.get('kind', 'not stated')}, "
+                  + ("wire resistance" if core_resistive else "C only"))
     pins = top_pins(root / args.top)
     run = f"commit {args.commit}, {args.date}"
     out = []
@@ -823,12 +1111,14 @@ def write(args):
     add("")
     add(f"Datasheet generated by scripts/datasheet.py from the whole sign-off run of {run}: "
         f"`signoff run {args.config}` (its spec/table.md, spec/values.csv, run logs and "
-        f"netlists) and `signoff run {args.array_config}` (the same). Every figure "
+        f"netlists), `signoff run {args.array_config}` and `signoff run {args.core_config}` (the "
+        "same). Every figure "
         "below is a simulation of that run unless its section names another (the wake, keeper "
-        "and fall runs, the crossings record). Status words (met, missed) are the sign-off tool's; only its last "
+        "and fall runs, the crossings record, the thresholds of make ir). Status words (met, missed) are the sign-off tool's; only its last "
         "line, SIGNOFF PASS, is a sign-off.")
     add("")
-    for name, report in ((args.config, report_main), (args.array_config, report_array)):
+    for name, report in ((args.config, report_main), (args.array_config, report_array),
+                         (args.core_config, report_core)):
         add(f"- `signoff run {name}`: " + (f"SIGNOFF {report['verdict']}" if report else
                                            "no report.json beside its spec/, verdict not known") + ".")
     add("")
@@ -855,6 +1145,11 @@ def write(args):
         "and its pole within 130 ns at the lowest level.")
     add("- The comparator array is drawn in Magic as a common-centroid unit array (DRC, LVS and "
         "extraction in its own configuration).")
+    add("- The analog core (input mirror, pedestal source, the array, the 15 gain stages and their "
+        "wires) is drawn whole in Magic (revision 4; DRC, LVS and an extraction with wire "
+        "resistance in its own configuration): each mirror's gates tap its diode's current path "
+        "on a branch that carries no DC current (R31). Each row's source below names the netlist "
+        "that its run simulated.")
     add("")
     add("## Pins")
     add("")
@@ -902,12 +1197,14 @@ def write(args):
     add("Each row's source is read from the netlists that the run simulated, not from the "
         "sign-off table's status words: signoff's table.md says \"on the schematic\" and "
         "values.csv's netlist column \"schematic\" for every row of a configuration of kind "
-        "models, but there dietra_array has a layout key, and the netlist simulated in its "
-        "place is Magic's extraction. First lines of the run's netlists:")
+        "models, but there dietra_core and dietra_array have a layout key, and the netlist "
+        "simulated in their place is Magic's extraction. Magic's first line is the same with and "
+        "without wire resistance; a cell entry with parasitics = \"rc\" in its configuration says "
+        "which. First lines of the run's netlists:")
     add("")
     add("| Configuration | Cell | Netlist simulated |")
     add("|---|---|---|")
-    for name, cell_sources in ((config_name, sources), (array_name, array_sources)):
+    for name, cell_sources in ((config_name, sources), (array_name, array_sources), (core_name, core_sources)):
         kit = {}
         for cell, source in cell_sources.items():
             if cell.startswith("sky130_"):
@@ -941,15 +1238,23 @@ def write(args):
     add("|---|---|---|---|---|---|---|---|")
     out.extend(array_spec)
     add("")
-    if project_lines or array_project:
+    add(f"Configuration {args.core_config} ({core_words}), same run:")
+    add("")
+    add(header)
+    add("|---|---|---|---|---|---|---|---|")
+    out.extend(core_spec)
+    add("")
+    if project_lines or array_project or core_project:
         add("## The project's own rows")
         add("")
-        add(f"Rows that {args.config} adds beside the specification's (same run, same columns).")
+        add(f"Rows that {args.config}, {args.array_config} and {args.core_config} add beside the "
+            "specification's (same run, same columns).")
         add("")
         add(header)
         add("|---|---|---|---|---|---|---|---|")
-        out.extend(project_lines + array_project)
+        out.extend(project_lines + array_project + core_project)
         add("")
+    ir_section(add, ir_row, ir_found, ir_doc, args, core_corners, sources)
     add("## Figures without a row")
     add("")
     add("### Wake time, dark to 1 LSB")
@@ -1056,6 +1361,8 @@ def write(args):
         add("")
     add("## Layout")
     add("")
+    add("### The comparator array as drawn")
+    add("")
     add("The comparator array as drawn (layout/dietra_array.tcl, Magic; picture by `make "
         "layout-png`, KLayout, from the GDS that `make layout` built, not from this run's "
         "files): copies and MPD fingers in two PMOS rows, cascodes and keepers, the unit array "
@@ -1077,6 +1384,7 @@ def write(args):
     else:
         add("The picture is not drawn (make layout-png).")
     add("")
+    core_layout(add, args, root, core_config, report_core, core_resistive)
     add("## Not measured in this run, and open items")
     add("")
     add(("Rows with no figure in this run (their benches had no run in it): " + ", ".join(unmeasured) + ".")
@@ -1090,6 +1398,39 @@ def write(args):
             add(f"- {key}: {reason}")
         add("")
     return "\n".join(out) + "\n"
+
+
+def core_layout(add, args, root, core_config, report, resistive):
+    """The core as drawn: its configuration's checks and figures, and its picture if drawn."""
+    add("### The core as drawn")
+    add("")
+    layouts = [cell.get("layout") for cell in core_config.get("cell", []) if cell.get("layout")]
+    add("The analog core as drawn (layout/dietra_core.tcl, Magic, revision 4"
+        + (f"; {', '.join(layouts)}" if layouts else "") + "; picture by `make layout-png`, KLayout, "
+        "from the GDS that `make layout` built, not from this run's files): dietra_input by MPD's "
+        "diode at the left of the copy rows, the comparator array at the centre, the 15 gain "
+        "stages at the C[k] wires with T0..T14 on the right edge; each mirror's diode current on "
+        "its own wide path, its gates tapping that path on current-free branches (R31).")
+    add("")
+    if report:
+        figures, checks = report["figures"], report["checks"]
+        area = figures.get("dietra_core.area_um2")
+        wiring = figures.get("dietra_core.wiring_fF")
+        add(f"From the core configuration's report of the run: area "
+            f"{fmt(area) + ' um2' if area is not None else 'not reported'}, extracted wiring "
+            f"{fmt(wiring) + ' fF' if wiring is not None else 'not reported'}; DRC "
+            f"{checks.get('drc', 'not run')}, LVS {checks.get('lvs', 'not run')}, extraction"
+            f"{' with wire resistance' if resistive else ''} {checks.get('pex', 'not run')}, "
+            f"planted faults {checks.get('faults', 'not run')}.")
+    else:
+        add(f"No report.json beside {args.core_spec}: the core's area, wiring and checks are not known.")
+    add("")
+    picture = root / args.plots / "dietra_core_layout.png"
+    if picture.is_file():
+        add(f"![dietra_core layout]({_rel(picture, root / Path(args.out).parent)})")
+    else:
+        add("The picture is not drawn (make layout-png).")
+    add("")
 
 
 def keeper_section(add, runs, args, sources, whole):
@@ -1202,10 +1543,9 @@ def fall_section(add, runs, args, sources, whole):
 
 
 def _rel(path, base):
-    try:
-        return str(Path(path).resolve().relative_to(Path(base).resolve()))
-    except ValueError:
-        return str(path)
+    """path relative to the folder base (with '..' where it lies outside), as a link from a
+    file in base finds it."""
+    return os.path.relpath(Path(path).resolve(), Path(base).resolve())
 
 
 def main(argv=None):
@@ -1215,6 +1555,9 @@ def main(argv=None):
     parser.add_argument("--array-spec", default="build/signoff/dietra_array/spec")
     parser.add_argument("--config", default="signoff/dietra.toml")
     parser.add_argument("--array-config", default="signoff/dietra_array.toml")
+    parser.add_argument("--core-spec", default="build/signoff/dietra_core/spec")
+    parser.add_argument("--core-config", default="signoff/dietra_core.toml")
+    parser.add_argument("--ir", default="doc/ir.md")
     parser.add_argument("--wake", default="build/datasheet/wake")
     parser.add_argument("--keeper", default="build/keeper")
     parser.add_argument("--fall", default="build/fall")

@@ -5,8 +5,10 @@ need no matplotlib).
 
 tests/cases/datasheet_run/ is a small project tree with a made-up whole run whose datasheet
 lines are known: two corners, two I_REF, mismatch samples, a missed row, a row not measured,
-the drawn array's configuration, wake logs, the keeper and fall benches' six runs each and a
-crossings record. Each test copies it to a scratch folder, changes one thing and runs the
+the drawn array's configuration, the drawn core's configuration extracted with wire resistance
+(its row anode, the project row ir_mirror and the ir bench's command.log at tt and ff_hot),
+wake logs, the keeper and fall benches' six runs each, a crossings record and a make ir record
+(doc/ir.md). Each test copies it to a scratch folder, changes one thing and runs the
 generator there: the known answer, the least and greatest in both orders of values.csv, the
 worst of the keeper and fall runs wherever it stands, a comparator 0 not released, and
 missing or garbled inputs, which must fail (exit non-zero) and write no datasheet. Run by unittest, one test a case of TESTS
@@ -35,6 +37,7 @@ CASE = ROOT / "tests" / "cases" / "datasheet_run"
 GENERATOR = ROOT / "scripts" / "datasheet.py"
 ARGS = ["--root", ".", "--spec", "run/case/spec", "--array-spec", "run/case_array/spec",
         "--config", "signoff/case.toml", "--array-config", "signoff/case_array.toml",
+        "--core-spec", "run/case_core/spec", "--core-config", "signoff/case_core.toml", "--ir", "doc/ir.md",
         "--wake", "wake", "--keeper", "keeper", "--fall", "fall", "--commit", "abc1234", "--date", "2026-01-01", "--out", "out/datasheet.md"]
 
 # The keeper runs of the case (keeper/C_I/spec/keeper/C_iref_I/run.log.in, self-written):
@@ -85,6 +88,39 @@ def fall_log(corner, iref):
     return FALL_LOG.format(f"{corner}_{iref}", f"{corner}_iref_{iref}")
 
 
+# The drawn core's configuration of the case (signoff/case_core.toml, run/case_core, doc/ir.md,
+# self-written but for the ir run at tt, which is a real command.log of benches/ir_bench.py):
+# dietra_core extracted with wire resistance (parasitics = "rc"), the row anode met at ss_cold,
+# ir_mirror missed at tt (copy 0, 1.4949 mV; an open item) and met at ff_hot (group 12, -0.4512
+# mV, the largest there); ir.md's largest difference T_14 -0.1430 LSB.
+CORE_KNOWN = [
+    "Configuration signoff/case_core.toml (the drawn core, kind analog, wire resistance), same run:",
+    "| anode: Anode voltage at 320 uA, the drawn core alone | at most 1.1 | 0.81 (ss_cold, 20 uA) | "
+    "- (row at ss_cold only) | 0.81 (ss_cold, 20 uA) | V | extracted with wire resistance (dietra_core) | met |",
+    "| ir_mirror: Largest gate difference, copy against MPD or group against MNR | at most 0.5 | "
+    "0.4512 (ff_hot, 20 uA) | 1.495 | 1.495 (tt, 20 uA) | mV | operating point on the core's resistive "
+    "extraction | **missed**: 1.495 mV at tt, 20 uA (open item) |",
+    "| case_core | dietra_core | extracted by Magic, with wire resistance |",
+    "- `signoff run signoff/case_core.toml`: SIGNOFF OPEN.",
+    "| k | copy k - MPD, tt, 20 uA | copy k - MPD, ff_hot, 20 uA | group k - MNR, tt, 20 uA | "
+    "group k - MNR, ff_hot, 20 uA |",
+    "| 0 | +1.495 | +0.3821 | +0.062 | +0.0158 |",
+    "| 12 | +0.1838 | +0.047 | +0.2399 | -0.4512 |",
+    "| 14 | -0.0421 | -0.0108 | +0.2039 | +0.0521 |",
+    "| tt, 20 uA | 1.495 | 0.2399 | 1.495 | 0 | 0 |",
+    "| ff_hot, 20 uA | 0.3821 | 0.4512 | 0.4512 | 0 | 0 |",
+    "- tt, 20 uA: largest 1.495 mV at copy 0, **missed**.",
+    "- ff_hot, 20 uA: largest 0.4512 mV at group 12, met.",
+    "- Largest difference: T_14 -0.143 LSB (resistive 14.36, C only 14.5 LSB).",
+    "- Largest DNL: 0.0968 LSB resistive, 0.0021 LSB C only; largest INL: 0.1074 LSB resistive, "
+    "0.0018 LSB C only; endpoint gain -1.029 % resistive, -0.005 % C only.",
+    "| 14 | 14.3571 | 14.5001 | -0.1430 |",
+    "From the core configuration's report of the run: area 152346 um2, extracted wiring 18234 fF; DRC "
+    "pass, LVS pass, extraction with wire resistance pass, planted faults pass.",
+    "- case_core:spec:ir_mirror: copies 0 .. 4 stand more than 1 mV off MPD at tt",
+]
+IR_LOG = "run/case_core/spec/ir/{}_iref_20u/command.log"
+
 # Lines the case's datasheet must hold, whole.
 KNOWN = [
     "| dnl: DNL, largest magnitude | at most 0.5 | 0.05 (ss_cold, 20 uA, sample 1) | 0.011 (5 uA), "
@@ -113,7 +149,7 @@ KNOWN = [
     "- `signoff run signoff/case_array.toml`: SIGNOFF PASS.",
     "From the array configuration's report of the run: area 110697 um2, extracted wiring 14192 fF; "
     "DRC pass, LVS pass, extraction pass.",
-] + KEEPER_KNOWN + FALL_KNOWN
+] + KEEPER_KNOWN + FALL_KNOWN + CORE_KNOWN
 # Words the datasheet must hold within a paragraph.
 SNIPPETS = [
     "(make datasheet-wake), not part of the whole run; run logs dated 2026-01-01 (UTC",
@@ -248,6 +284,30 @@ def check_least_greatest():
     if module.fmt(0.18474546742) != "0.1847" or module.fmt(-2.735485714) != "-2.735" or module.fmt(-0.0) != "0":
         return False, "fmt"
     return True, "both orders, ties, and the figures' format"
+
+
+def check_command_sources():
+    """The command benches' sources: the model's names each cell's netlist, thresholds the core's,
+    and the ir bench's row needs the core extracted with wire resistance."""
+    module = load("datasheet")
+    c_only = {"dietra_core": "extracted by Magic", "dietra_input": "schematic",
+              "dietra_array": "extracted by Magic", "dietra_gain": "schematic"}
+    resistive = {"dietra_core": "extracted by Magic" + module.WIRE_R}
+    want = {("model", "c"): "model against the transistor ramp on the extracted dietra_core (block runs on "
+                            "dietra_input's schematic, the extracted dietra_array, dietra_gain's schematic)",
+            ("thresholds", "c"): "DC sweeps of the 15 thresholds on the extracted dietra_core",
+            ("thresholds", "rc"): "DC sweeps of the 15 thresholds on dietra_core's extraction with wire resistance",
+            ("ir", "rc"): "operating point on the core's resistive extraction"}
+    for (bench, kind), text in want.items():
+        got = module.command_source(bench, c_only if kind == "c" else resistive)
+        if got != text:
+            return False, f"{bench} ({kind}): {got!r}"
+    try:
+        module.command_source("ir", c_only)
+        return False, "the ir bench on the C-only extraction did not fail"
+    except module.InputError:
+        pass
+    return True, "model, thresholds both ways, ir; ir on C only fails"
 
 
 def load(name):
@@ -418,6 +478,39 @@ TESTS = {
         edit(fall_log("ss_cold", "5u"), "fall_ns = 4.1230000000e+02",
              "fall_ns not printed: T[0] was not high at the step"),
         "T[0] was not high at the step (no release to time)"),
+    # the drawn core's configuration (wire resistance) and the make ir record
+    "core_picture": lambda: check_lines(
+        lambda folder: (folder / "doc/dietra_core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n"),
+        ["![dietra_core layout](../doc/dietra_core_layout.png)"]),
+    "core_spec_missing": lambda: check_fails(remove_tree("run/case_core/spec"), "the core's spec/ is missing"),
+    "core_table_row_dropped": lambda: check_fails(
+        edit("run/case_core/spec/table.md", "| Anode voltage at 320 uA, the drawn core alone |", "| Anode |"),
+        "the core's table lacks its row anode"),
+    "core_not_resistive": lambda: check_fails(
+        edit("signoff/case_core.toml", 'parasitics = "rc"\n', ""),
+        "the ir row stands in a configuration that does not extract the core with wire resistance"),
+    "core_netlist_schematic": lambda: check_fails(
+        edits(remove("run/case_core/netlists/dietra_core.spice"),
+              lambda folder: (folder / "run/case_core/netlists/dietra_core.schematic.spice").write_text(
+                  "* dietra_core from its schematic\n.subckt dietra_core ANODE IREF VDD VSS\n.ends\n")),
+        "the run simulated the core's schematic where its configuration extracts it with wire resistance"),
+    "ir_md_missing": lambda: check_fails(remove("doc/ir.md"), "doc/ir.md is missing"),
+    "ir_md_garbled": lambda: check_fails(edit("doc/ir.md", "| 9 | 9.4902 | 9.4997 | -0.0095 |",
+                                              "| 9 | 9.4902 | 9.4997 | -0.0195 |"),
+                                         "a difference in ir.md is not its thresholds' difference"),
+    "ir_md_threshold_dropped": lambda: check_fails(edit("doc/ir.md", "| 9 | 9.4902 | 9.4997 | -0.0095 |\n", ""),
+                                                   "ir.md lacks T_9"),
+    "ir_log_missing": lambda: check_fails(remove(IR_LOG.format("ff_hot")), "the ir run at ff_hot has no command.log"),
+    "ir_log_garbled": lambda: check_fails(edit(IR_LOG.format("tt"), "* copy 3 - MPD: +1.3018 mV",
+                                               "* copy 3 - MPD: +1.30l8 mV"), "a copy line is garbled"),
+    "ir_log_line_dropped": lambda: check_fails(edit(IR_LOG.format("ff_hot"), "* group 7 - MNR: +0.0174 mV\n", ""),
+                                               "group 7's line is missing"),
+    "ir_log_max_wrong": lambda: check_fails(edit(IR_LOG.format("ff_hot"), "ir_group_mv = 0.4512", "ir_group_mv = 0.0521"),
+                                            "ir_group_mv is not the largest group difference"),
+    "ir_log_against_values": lambda: check_fails(edit("run/case_core/spec/values.csv", "ir_mirror,tt iref=20u,1.4949",
+                                                      "ir_mirror,tt iref=20u,1.3949"),
+                                                 "values.csv's ir_mirror differs from the run's ir_mv"),
+    "command_sources_unit": check_command_sources,
     "crossings_garbled": lambda: check_fails(edit("doc/crossings.md", "v_anode = 0.67", "v_anode 0.67"),
                                              "a crossings line is garbled"),
 }

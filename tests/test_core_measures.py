@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tests of the threshold bench (benches/ir_thresholds.py), its table (scripts/ir_table.py)
+"""Tests of the drawn core's measurements: the threshold bench (benches/ir_thresholds.py), its
+table (scripts/ir_table.py), the extracted capacitance per net (scripts/net_caps.py)
 and the array generator's reading of INV1's sizes (scripts/gen_array.py), with no simulation.
 
 Inputs, hand-made in tests/cases/:
@@ -9,11 +10,14 @@ Inputs, hand-made in tests/cases/:
   irtab_rc.log, irtab_c.log  command logs of the two runs of make ir (T_k = k + 0.5 less 0,
                         0.01, 0.02 LSB in turn, and k + 0.5); irtab_missing.log without t7_lsb,
                         irtab_twice.log with t7_lsb printed twice;
-  gain_no_n1.sch        xschem/dietra_gain.sch without its N1.
+  gain_no_n1.sch        xschem/dietra_gain.sch without its N1;
+  netcaps_known.spice   capacitors on ANODE (150 + 20 fF; one to its own piece, not counted)
+                        and PB (30 + 500 fF, pieces and case mixed); netcaps_garbled.spice, a
+                        value that is not a number (scripts/net_caps.py).
 The thresholds' known answer is built here: copies whose current is 1.02 (I + 0.5 LSB), groups
 of k + 1 LSB (and 0.03 LSB more in group 1), so T_0 = 1 / 1.02 - 0.5 and T_1 = 2.03 / 1.02 - 0.5
 exactly; a swapped sign, a factor of 2 or a slope read from the wrong points all miss.
-Run: python3 tests/test_ir_thresholds.py (exit 1 on any failure).
+Run: python3 tests/test_core_measures.py (exit 1 on any failure).
 """
 
 import sys
@@ -29,6 +33,7 @@ import ir_bench as ib  # noqa: E402
 import ir_thresholds as it  # noqa: E402
 import ir_table  # noqa: E402
 import gen_array  # noqa: E402
+import net_caps  # noqa: E402
 
 P1 = "@m.xdut.x1.msky130_fd_pr__pfet_01v8_lvt[id]"
 N2 = "@m.xdut.x2.msky130_fd_pr__nfet_01v8[id]"
@@ -156,6 +161,22 @@ class Table(unittest.TestCase):
     def test_missing_log_fails(self):
         with self.assertRaises(ir_table.TableError):
             ir_table.figures(CASES / "no_such.log")
+
+
+class NetCaps(unittest.TestCase):
+    def test_known(self):
+        got = net_caps.caps(CASES / "netcaps_known.spice", ["ANODE", "pb"])
+        self.assertAlmostEqual(got["anode"][0], 170e-15, delta=1e-21)
+        self.assertAlmostEqual(got["pb"][0], 550e-15, delta=1e-21)
+        self.assertAlmostEqual(got["pb"][1]["vdd"], 500e-15, delta=1e-21)
+
+    def test_net_without_capacitor_fails(self):
+        with self.assertRaises(net_caps.CapError):
+            net_caps.caps(CASES / "netcaps_known.spice", ["c7"])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(net_caps.CapError):
+            net_caps.caps(CASES / "netcaps_garbled.spice", ["pb"])
 
 
 class Inv1(unittest.TestCase):

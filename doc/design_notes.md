@@ -466,3 +466,105 @@ committed); then `signoff sim signoff/dietra.toml BENCH --corner C --at iref=I -
     35.05 / 34.80, 25.59 / 25.36, 26.57 / 26.23 ns), dv_nb and x7_swing within 0.01 mV;
     75, 81, 75, 70 s a run on the idle machine (the CI's trapezoidal runs 130 .. 141 s beside
     other runs; note 30: 71 against 107 s alone).
+
+## Revision 4: the core drawn whole, its mirrors wired Kelvin, judged with wire resistance
+
+Runs: `make layout` (layout/dietra_array.tcl, dietra_input.tcl, dietra_gain.tcl,
+dietra_pedestal.tcl, dietra_core.tcl, all in build/layout); `signoff run
+signoff/dietra_core.toml --only drc,lvs` and `signoff run signoff/dietra_array.toml --only
+drc,lvs` after each change; `signoff sim signoff/dietra_core.toml ir --corner tt --at iref=20u`
+(the core's resistive extraction, one operating point at 15 LSB); before the core was drawn,
+the same bench by hand on the array's own resistive extraction (`signoff extract` of a scratch
+configuration outside signoff/, with parasitics = "rc") wrapped by the schematic input and
+gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
+
+42. **The core as drawn.** layout/dietra_core.tcl places the array's cell in its own
+    coordinates and reads where to connect from the array's dietra_array.geom (written by the
+    array's script: the gain channel, each C[k] wire, the PB Kelvin point, the net columns,
+    the copy rows' VDD plate, the met4 lines that run to their columns). The input mirror
+    (dietra_input, 80.0 x 41.6 um: a 3 x 3 grid of pair cells, MNI under MNIC at the centre,
+    the eight MNM/MNMC around it, centroids equal to 0.001 um; one dummy gate finger at each
+    end of every row of fingers, no dummy devices) sits left of the copy rows with its PB pin
+    at the height of MPD's drain bar; the pedestal mirror (MPPD and MPPM as one two-finger
+    device with dummy poly, 19.2 x 7.2 um) left of it, under the ANODE line; MNPD, the
+    pedestal's reference unit, 3 um left of the array beside the pedestal sinks XP[k] (same
+    device, row and orientation: XP[0] is 9.3 um from it, XP[14] about 285 um; a Vth step of
+    1 mV between MNPD and XP[k] is an offset of about 0.013 LSB on T_k); the 15 gain stages
+    (dietra_gain, 3.8 x 6.9 um each) in a 20 um channel that the array now leaves between its
+    clamp band and its cascode rows, each 1 um right of its C[k] wire (a 1 um met2 jog to
+    INV1); T[k] rises on met2 to track k (met3, 0.7 um pitch, T0 lowest), which crosses the
+    C wires of the later stages at right angles only, steps down to met2 before the net
+    columns and ends at the right edge (pins T0..T14 in order). VDD and VSS pins are met5 bars
+    at the right edge; the gain row has its own met4 VDD and VSS straps (a via stack at every
+    stage) back to them, the input its own met5 VSS strap over the top: neither shares the
+    copies' VDD plate or the units' VSS mesh. 456.8 x 377.7 um, 0.1725 mm2 (aim 0.16 mm2,
+    missed by 8 %: the input's column at the left and the pin bars); the array 334.5 x
+    371.7 um with its channel (revision 3: 351.7 um tall). DRC clean (KLayout and Magic),
+    netgen LVS match against cells/dietra_core.spice, 2,109 extracted devices (R33's budget:
+    revision 3's 1,470 extracted array devices, 18 + 60 + 3 schematic input, gain and
+    pedestal devices, plus 600: 2,151; the input adds 576, 36 of them dummy end fingers).
+43. **Six layout-flow failures on the way (cause, fix).** (a) The array reloaded from Magic's
+    .mag files was not the array its script had written to GDS (a KLayout XOR found the
+    units' diffusion and implants moved): the core reads every leaf from its GDS, and the
+    core's array then XORs to 0 against the array's own GDS. (b) Magic's generator names a
+    device cell by the kit device and a suffix that a new Magic process gives again, so the
+    leaf scripts, run one after the other in one folder, could overwrite each other's device
+    cells: each script but the array's sets CELLPREFIX and its device cells are renamed
+    (layout/magic_procs.tcl). (c) via4 painted as the 0.8 um cut alone wrote no via, so the
+    pin bars floated (LVS: every port VDD device on a well net): Magic's via4 contact is the
+    cut with its 0.19 um met4 surround, 1.18 um. (d) `findlabel` needs a window, which
+    `-dnull` has not: the core reads the leaves' pins from the labels in their .mag files.
+    (e) The first VSS tie from the array's VSS column to the pin bar, a met4 plate, shorted
+    VDD to VSS on the keepers' met4 VDD lines that end at the VDD column beside it: the tie is
+    now 1 um met4 hops clear of every met4 line that runs to a column (the array lists them in
+    its .geom). (f) Those hops 1.5 um apart left their via4 cuts 0.7 um apart (via4.2): 2 um.
+44. **R31, attempt 1 at the IR row: the PB Kelvin point.** Revision 3 as drawn, on the
+    array's resistive extraction with the schematic input and gain around it, 15 LSB: copies
+    against MPD +3.62 .. +5.83 mV (row A) and -1.98 .. -3.69 mV (row B), PB's gate pieces 6.96 mV
+    apart, every sink group within 0.25 mV of MNR. MPD's drain bar is now met4, 6 um wide (2.6 mA
+    at 16 LSB against the kit's 6.8 mA/um of met4 at Tj 90 C, the only temperature the kit's
+    technology LEF rates; Black's law with 0.9 eV would take that to about 0.57 mA/um at 125 C,
+    above the bar's 0.43 mA/um), a via stack on every drain strip of MPD's cascodes clear of
+    the copy cascodes' rises, fed at its left end, the Kelvin point KPB: the array's PB port,
+    where the input's PB route (met4, 3 um) lands. The gates' PB column (met2) leaves KPB and
+    carries no DC current; the two rows' PB lines meet it at their left ends (and the PB net
+    column at their right, gates only). Figure: PB's gate pieces 0.000 mV apart; copies against
+    MPD -0.21 .. +2.35 mV, ordered now not by row but by the copy's current (below).
+45. **Attempt 2: source vias along the copies' strips.** Each copy and MPD finger took its
+    source current to the VDD sheet through one via stack at the end of each source strip. A
+    stack every 2 um along every source strip (1,380 of them, clear of the drain drops): 2.35 ->
+    2.03 mV. The copies' source pieces then sat 48 mV under the VDD pin: the rows' met3 sheets
+    reached the pin only through the 0.6 um VDD net column and one via3 at its top.
+46. **Attempt 3: a met5 VDD plate over the copy rows.** met5 over both rows, a via stack to
+    the rows' met3 sheets on every free point of a 3 um grid (clear of the drain drops' met4)
+    and along the VDD column, 2,198 in all; the VDD port is on the plate, which the core's
+    VDD bar joins along its whole height. The copies' sources now sit 16 .. 22 mV under the
+    pin (48 before), and the row's figure is 1.49 mV (copy 0), 2.03 before; every sink group
+    within 0.24 mV of MNR. What is left is ordered by each copy's current: at 15 LSB copies
+    0..13 are past their trips with their surplus beyond the clamp's I_LIM, in triode at
+    I_group + I_LIM ((k + 1.75) LSB), while MPD's fingers carry 15.5 LSB; copy k stands
+    +0.107 mV per LSB of that difference above MPD (copy 0: 13.75 LSB, +1.49 mV; copy 9: 4.75
+    LSB, +0.48; copy 13: 0.75 LSB, +0.05; copy 14, saturated at 15.5 LSB, -0.04), about 54 ohm
+    per finger between its source terminal and the sheet, most of it the li that Magic puts
+    between a finger's lumped terminal and its strip's contacts. Beside that term the copies
+    stand within about 0.25 mV of MPD. At a copy's own trip its current equals MPD's fingers',
+    so the term cancels there; make ir gives the thresholds themselves on this extraction
+    (note 49). The row stays open with its figure (signoff/pending) after these three
+    attempts: no drawing brings a finger's own source resistance near the 1.8 ohm that would
+    hold 0.5 mV at 275 uA of difference.
+47. **The other mirror and bias lines (R31), the same operating point.** Gate pieces of each
+    line, largest spread: PB 0.000 mV, ANODE 0.000 mV (the input's Kelvin point), IREF 1.55 mV
+    (but 0.000 among MNR's and the groups' units: the rest are the bias followers MXF, MHS and
+    MNPD, off the pin's 20 uA path to MCR), VK 0.005, VH 0.011, VCP 0.65, VC 0.68, VL 0.41 mV
+    (cascode and clamp-limit gates, not ratio-setting), VM 2.75 mV (the replica's two diodes
+    on either end of the VM wire, which carries the replica inverter's current: VK and VH
+    move by that, against a window of tens of mV). Supplies: the copies' sources 16 .. 22 mV
+    under the VDD pin, the gain stages' 12.6 mV, the keepers' 13.6 mV; the units' sources 16.6
+    .. 19.2 mV over the VSS pin, the input's 27.6 .. 28.3 mV (its met5 strap), which lifts
+    ANODE by about as much: the anode row on the resistive extraction reads 0.814 V at
+    ss_cold, 320 uA (C-only extraction 0.783 V, schematic 0.782 V; limit 1.1 V).
+48. **The anode deck on the resistive extraction needs KLU.** Its first run (sparse solver)
+    was still in gmin stepping after 14 minutes of one core at ss_cold; with `.option klu` the
+    same operating point took about 5 minutes. The IR bench's operating point takes 4 to 10
+    minutes (the kit's models need ngspice's hsa mode, in which the solution starts with gmin
+    stepping).
