@@ -111,12 +111,19 @@ unit-tests: netlists
 
 # The three configurations at once (R24): the drawn array's and the core's runs fill the cores
 # that the main configuration's last runs leave idle. Their logs are printed once all have ended.
+# Cores for each (R33): one ngspice run on the drawn core holds about 1.75 GB (the kit's models
+# and the extracted core), so the three together run at most 10 at once in the machine's 24 GB;
+# with a signoff run on each configuration's default of all cores, the kernel killed function
+# runs for memory (design note 52).
+SIGNOFF_J_MAIN ?= 7
+SIGNOFF_J_CORE ?= 2
+SIGNOFF_J_ARRAY ?= 1
 signoff: netlists
 	@mkdir -p build
 	@start=$$(date +%s); \
-	signoff run signoff/dietra_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
-	signoff run signoff/dietra_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/dietra.toml; main=$$?; \
+	signoff run -j $(SIGNOFF_J_ARRAY) signoff/dietra_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run -j $(SIGNOFF_J_CORE) signoff/dietra_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run -j $(SIGNOFF_J_MAIN) signoff/dietra.toml; main=$$?; \
 	echo "== signoff run signoff/dietra.toml took $$(( $$(date +%s) - start )) s"; \
 	wait $$array; arr=$$?; wait $$core; cor=$$?; \
 	echo "== signoff run signoff/dietra_array.toml and signoff/dietra_core.toml (run beside it; all ended after $$(( $$(date +%s) - start )) s)"; \

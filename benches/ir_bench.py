@@ -400,12 +400,17 @@ def ngspice(env, ports):
 
 
 def environment():
-    """The model bench's environment (SIGNOFF_*, one thread, hsa), with the header and the
-    netlist as absolute paths (ngspice runs in SIGNOFF_DIR)."""
+    """The model bench's environment (SIGNOFF_*, one thread), with the header and the netlist
+    as absolute paths (ngspice runs in SIGNOFF_DIR), and ngspice in its own mode rather than
+    hsa: on the resistive extraction hsa restarts every DC point with gmin stepping, and the
+    kit's combined models (signoff's header) need no compatibility mode; the thresholds of
+    the C-only core came out the same in both modes to 1e-7 LSB (design note 49)."""
     Path(os.environ.get("SIGNOFF_DIR") or ".").mkdir(parents=True, exist_ok=True)
     env = model_bench.environment()
     env["header"] = str(Path(env["header"]).resolve())
     env["netlist"] = str(Path(env["netlist"]).resolve())
+    Path(env["dir"], ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
     return env
 
 

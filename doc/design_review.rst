@@ -5,8 +5,10 @@ The plan was reviewed five times before and during the work: R1 to R10 on the fi
 nothing simulated; C1 and C2, a second review of the plan; R11 to R21 on the first cut's
 runs and on revision 2 of the plan (the comparator's copy cascodes, keeper level, gain-error
 budget, N = 8, the drawn array); R22 to R26 on the whole run of revision 2 with the drawn
-array, and R27 to R30 on revision 3 of the plan (the comparator node clamped on both sides;
-CI time, the main job and the encoder's constraints). Revision 3 is built and drawn. Each
+array, R27 to R30 on revision 3 of the plan (the comparator node clamped on both sides;
+CI time, the main job and the encoder's constraints), and R31 to R33 on revision 4 of the plan
+(the whole core drawn, its mirrors wired Kelvin and judged with wire resistance). Revision 4
+is built and drawn. Each
 finding's failing case, severity, fix (or the reason for none), the test or run that answers
 it, and what that run showed. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot
 (ff, 1.98 V, 125 C); I_REF 5 and 20 uA. Runs: ``signoff sim signoff/dietra.toml BENCH
@@ -18,7 +20,10 @@ run of revision 3, 2026-12-25), on the extracted array unless a row says schemat
 ``make keeper`` and ``make fall`` (the keeper bench on its schematic ammeter copy, the fall
 bench on the extracted array, commit dbd096c's circuit, 2026-12-25); crossings: ``make
 crossings``, doc/crossings.md (the same day).
-Design failures met on the way, with cause and fix: doc/design_notes.md (notes 1 to 41).
+Revision 4's runs: ``signoff sim signoff/dietra_core.toml ir`` (the core's resistive
+extraction), ``make ir`` (doc/ir.md) and the whole run of all three configurations (`RUN4`,
+named in each row). Design failures met on the way, with cause and fix: doc/design_notes.md
+(notes 1 to 49).
 
 Severity: *high* breaks a binding row at some corner; *medium* eats a budget or a project
 row; *low* a figure or a check of the process.
@@ -346,6 +351,53 @@ row; *low* a figure or a check of the process.
        runs, stretched while both configurations share the cores); about 590 before. Met in
        sum. RUN3: 251 against 310, every bench within its line; the fall bench is the make
        target `make fall`, outside CI
+   * - R31
+     - A mirror's DC current runs past its gate taps, and a C-only extraction cannot see it:
+       MPD's 2.4 mA climbed the PB column past copy row A's gate tap (revision 3 as drawn: copies
+       +3.6 .. +5.8 mV and -2.0 .. -3.7 mV against MPD row by row, DNL -0.51 LSB at code 14, 20 uA)
+     - high
+     - The Kelvin rule: MPD's drain bar on met4 (6 um), fed at its left end, the PB Kelvin
+       point, where the input's PB route lands; the gates on a current-free met2 column from
+       it; the input mirror drawn the same way for ANODE; source vias along every copy strip;
+       a met5 VDD plate over the copy rows; the gain row and the input on their own supply
+       straps. The core extracted with wire resistance in signoff/dietra_core.toml: the
+       project row ir_mirror (0.5 mV) by an operating point at 15 LSB, 20 uA; make ir for the
+       thresholds (notes 44 to 47, 49)
+     - ir (ir_mirror at tt and ff_hot, 20 uA), make ir, dnl and inl in signoff/dietra.toml
+     - PB's and ANODE's gate pieces 0.000 mV apart (6.96 mV before); every sink group within
+       0.24 mV of MNR; copies against MPD 1.49 mV at tt and 1.53 mV at ff_hot, copy 0 (5.83 mV
+       before): the residue is 0.107 mV for each LSB that a copy carries less than MPD's
+       fingers at 15 LSB (each finger's own source resistance in the extraction), which
+       cancels at that copy's trip; beside it 0.25 mV at most. Three attempts recorded; the row
+       stays open with its figure (signoff/pending). The thresholds: see note 49 and doc/ir.md
+   * - R32
+     - Listing the flat core breaks the probes into it (the step's xcore.xg7.mid and
+       xcore.xar.x7, the fall's xar.y0), the anode deck's @m probes, the model's block runs
+       and F1, F2
+     - high
+     - The decks probe the flat core's own names (xg7_mid, xar_x7, xar_y0); the anode row is an
+       operating point with no @m probe, its Vdsat margins a `--schematic` make target (make
+       anode-margins); dietra_input, dietra_array and dietra_gain stay listed for the model's
+       block runs; every bench, F1 and F2 tried on the first extraction
+     - signoff sim of step, anode, power, wake, ramp, function and model on the first
+       extraction; F1 and F2 there (signoff run --only faults); the whole run RUN4
+     - First extraction (commit 19273f9): step tt 20 uA code 8, lead 24.6 ns; function tt
+       5 uA 0 wrong codes; ramp tt 5 uA DNL 0.007, gain error -1.27 %; anode 0.783 V (C only)
+       and 0.814 V (resistive) at ss_cold; power 9.76 mW; wake 206 ns; model tt 20 uA 0.009
+       LSB; F1 reads code 7 on the step (caught), F2 puts the model 0.49 .. 0.54 LSB off
+       (caught), its build rebuilding the core. RUN4: see the table's figures (README)
+   * - R33
+     - The extracted input has no CI budget: Magic extracts each finger, about 540 devices,
+       and a whole-cell dummy ring about 960 more
+     - medium
+     - Dummies from end fingers only (one dummy gate finger at each end of every row of
+       fingers): the extracted core holds 2,109 devices against revision 3's 1,551 plus 600;
+       a revision 4 column in the CI budget table
+     - The device count of the core's extraction; the step on revision 3's and revision 4's
+       extraction side by side (note 50); the clean-clone CI of RUN4 (scripts/run_times.py)
+     - 2,109 devices (met: 2,151). The step at tt, 20 uA, both on one loaded machine:
+       revision 3's netlist 111 s, revision 4's 139 s (+26 %), of which the input's fingers
+       about 17 points (the same with the schematic input: 120 s). CI: see the budget table
    * - C1
      - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
      - high

@@ -15,8 +15,8 @@
 #              met2 pad at the right edge
 #   NMOS row   XN1, XN2: gate contacts at the top, sources down to the VSS rail
 #   VSS rail   met1 + substrate tap along the bottom edge, full width
-# The cell is placed alone (not abutted); the integrator joins the rails of neighbouring
-# cells with straight met1 lines at the rail heights reported in the table below.
+# The cell is placed alone (not abutted); the core script runs each rail on in met1 past the
+# cell's right edge to a via stack up to the gain row's met4 VDD or VSS strap.
 
 source [file join [file dirname [file normalize [info script]]] magic_procs.tcl]
 # device cells named apart from the other scripts' in build/layout (magic_procs.tcl)

@@ -568,3 +568,69 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     same operating point took about 5 minutes. The IR bench's operating point takes 4 to 10
     minutes (the kit's models need ngspice's hsa mode, in which the solution starts with gmin
     stepping).
+50. **What the drawn core costs a transient (R33).** The step deck at tt, 20 uA, run by hand
+    (ngspice alone, the run folder's deck) on three netlists of the core, one machine at a
+    load of about 4: revision 3's (its extracted array, the schematic input and gain stages)
+    111 s; revision 4's extracted core 139 s (+26 %); revision 4's with the 558 extracted
+    input fingers replaced by the schematic's 18 input devices 120 s. So the input's fingers
+    cost about 17 points and the rest of the drawn core (the extracted gain stages, the wiring
+    of the channel and the supplies) about 9. Codes and leads agree (code 8, lead 24.6 / 24.6 /
+    25.4 ns). Removing the T tracks' coupling to each other (105 capacitors, up to 18 fF
+    between neighbours) did not shorten the run. An attempt to halve the input's devices
+    (fingers of 10 um, 10 and 20 to a device) failed in the layout: the kit's generator at
+    L = 0.25 um and 10 um fingers drew contacts that break ct.1_b and licon.11 inside the
+    device, and the script's offsets for the straps and joiners, set for 5 um fingers, shorted
+    ANODE to VSS; not taken (the core would have been 424.6 x 377.7 um, 0.1604 mm2).
+51. **Revision 4's wiring budgets, stated (R33 and the architecture's budget rows).**
+    `python3 scripts/net_caps.py` on the C-only extraction of the core that the whole run
+    RUN4 simulated (build/signoff/dietra/netlists/dietra_core.spice; every capacitor with one
+    end on the net, the devices' own fringe and overlap capacitance that Magic extracts
+    included) and, for revision 3, on its extracted array: C[k] 36.4, 39.3, 40.5, 43.9, 45.0,
+    47.8, 48.9, 51.9, 52.9, 56.0, 57.2, 59.8, 60.9, 64.2, 65.4 fF for k = 0 .. 14 (budget 80 fF
+    each, met; revision 3's array alone 34.0 .. 62.1 fF: the channel and the jog to INV1 add
+    2.4 .. 3.3 fF; no T track runs beside a C wire, and no C[k] has a T net among its
+    capacitors). PB 2.04 pF in all: 1.62 pF inside the array (revision 3: 1.55 pF; the met4
+    bar and the gates' column add 62 fF, the drawn wiring from the input to MPD, within the
+    100 fF budget), 0.43 pF inside the input (its MNMC drains' own strip coupling, which the
+    schematic input did not carry). ANODE 375 fF inside the core: about 275 fF of it the input
+    fingers' own gate fringe (the kit device alone, extracted), the drawn wiring about 100 fF
+    (budget 100 fF: at it); the pad route's 200 fF estimate now stands in benches/sipm.spice.
+    T[k] tracks: 11 .. 56 fF each, mostly to the neighbouring tracks (T0 29 fF to T1). The
+    extracted core holds 2,109 devices (budget 2,151). Areas: the core 456.8 x 377.7 um
+    (0.1725 mm2; aim 0.16); the array 334.5 x 371.7 um (0.1243 mm2, its 20 um channel
+    included); the input 80.0 x 41.6 um (0.0033 mm2); the pedestal mirror 19.2 x 7.2 um; a
+    gain stage 3.8 x 6.9 um.
+52. **The first whole run on the drawn core (clean clone of commit 38a8539, 2026-12-25).**
+    (a) Four of the six function runs at ss_cold and ff_hot died with ngspice's exit code -9:
+    the kernel killed them for memory (its log: an ngspice of 1.75 GB resident). One ngspice
+    run on the drawn core holds about 1.75 GB, and the three configurations, each run by
+    signoff on all 8 cores, put up to 24 runs on the 24 GB machine (revision 3's two had
+    fewer big runs at once; a scratch threshold run of 2 GB beside them tipped it). Fix: make
+    signoff runs dietra.toml on 7 cores, dietra_core.toml on 2 and dietra_array.toml on 1
+    (SIGNOFF_J_*), at most 10 runs at once, about 18 GB. The four runs were then rerun alone
+    (`signoff sim`, the same commit's circuit): see note 53. (b) function_mismatch read 12
+    wrong codes in one of its 8 samples (tt, 5 uA, sample 4): levels 12, 13 and 14 one code
+    high both up and down, the signature of a random gain error near -4 % (T_12 under 12
+    LSB with T_11 above 11). The drawn input mirror is extracted finger by finger (each finger
+    its own mismatch draw: the same sigma as the schematic's single devices, but new draws),
+    so every mismatch sample is a new one; gain_sigma is 1.15 % at ss_cold, 5 uA at most
+    (1.88 % in revision 3), and the ramp's own sample 3 at tt, 5 uA has a gain error of
+    -3.5 %. The row is open with gain_sigma's cause (signoff/pending; note 39 prices the
+    cure). (c) signoff/dietra_array.toml SIGNOFF PASS (F3 caught); signoff/dietra_core.toml
+    SIGNOFF OPEN with ir_mirror (1.49 mV at tt, 1.53 at ff_hot) its one open item, the anode
+    row met (0.814 V), F5 caught. The run was stopped during its faults after the spec stage
+    (F1 and F2 had been caught on the first extraction, note 44's runs; the second whole run
+    repeats all four).
+53. **What moved from revision 3 to revision 4 by more than a tenth of its margin.** From
+    the whole runs RUN3 (revision 3, extracted array) and revision 4's (extracted core):
+    the step's lead at ff_hot, 5 uA 35.1 -> 32.9 ns (budget 30 ns: margin 5.1 -> 2.9 ns):
+    the input passes T_7 0.8 ns later (t_cross 53.4 -> 54.2 ns: ANODE now carries the drawn
+    input's 375 fF) and C[7] trips 1.7 ns later (t_vm 115 -> 116.7 ns: PB's extra 0.43 pF
+    inside the input, t_pb 36.0 -> 36.7 ns, and C[7]'s +3 fF); the other leads moved by
+    0.8 .. 3.2 ns the same way (tt 49.2 / 25.6 -> 46.9 / 24.6, ss_cold 57.6 / 26.6 -> 54.4 /
+    25.3, ff_hot 20 uA 20.5 -> 19.7 ns). gain_sigma 1.88 -> 1.15 % and function_mismatch 0 ->
+    12 codes (new draws, note 52). The anode row 0.782 V (schematic input) -> 0.783 V (C-only
+    extraction) and 0.814 V on the resistive extraction (note 47). DNL, INL, first transition,
+    power, model agreement, gain_error and every logic and flow figure moved by less than a
+    tenth of their margins (DNL 0.193 -> 0.176 LSB, INL 0.180 -> 0.166, first 0.408 .. 0.571
+    -> 0.432 .. 0.547 LSB, power 9.76 -> 9.76 mW, model 0.056 -> 0.056 LSB).
