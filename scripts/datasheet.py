@@ -14,8 +14,8 @@ Reads (all paths relative to the repository root unless absolute):
                       and origin; a cell entry with parasitics = "rc" names the cells whose
                       netlist in that run is the extraction with wire resistance
   --wake DIR          the wake bench's runs (signoff sim ... wake --out DIR/wake_C_I)
-  --keeper DIR        the keeper bench's runs (make keeper: DIR/C_I/spec/keeper/C_iref_I/run.log)
-  --fall DIR          the fall bench's runs (make fall: DIR/C_I/spec/fall/C_iref_I/run.log);
+  --keeper DIR        the keeper bench's runs (make keeper: DIR/dietra_keeper_C_I/spec/keeper/C_iref_I/run.log)
+  --fall DIR          the fall bench's runs (make fall: DIR/dietra_fall_C_I/spec/fall/C_iref_I/run.log);
                       both at tt, ss_cold, ff_hot x 5, 20 uA, and all six must be there
   --crossings FILE    doc/crossings.md (the crossing corners' record)
   --ir FILE           doc/ir.md (make ir: the 15 thresholds on the core's resistive and C-only
@@ -551,7 +551,9 @@ def wake_figures(wake_dir):
 # ---------------------------------------------------------------- the keeper and fall benches
 
 # make keeper and make fall (the Makefile) run their bench at these corners and I_REF, one
-# folder a run: DIR/C_I/spec/BENCH/C_iref_I/run.log. All six must be there.
+# folder a run, named by the Makefile's sim_runs after the configuration (signoff/dietra.toml),
+# the bench, the corner and I_REF: DIR/dietra_BENCH_C_I/spec/BENCH/C_iref_I/run.log. All six
+# must be there.
 BENCH_RUNS = [(corner, iref) for corner in ("tt", "ss_cold", "ff_hot") for iref in ("5u", "20u")]
 # What benches/keeper_measure.inc prints when every figure could be read.
 KEEPER_FIGURES = ([f"keeper_pct_{k}" for k in range(15)] + ["keeper_pct_max"]
@@ -626,7 +628,7 @@ def bench_runs(run_dir, bench, target):
         raise InputError(f"{folder}: no {bench} runs (make {target})")
     runs = {}
     for corner, iref in BENCH_RUNS:
-        run = folder / f"{corner}_{iref}" / "spec" / bench / f"{corner}_iref_{iref}"
+        run = folder / f"dietra_{bench}_{corner}_{iref}" / "spec" / bench / f"{corner}_iref_{iref}"
         log = run / "run.log"
         if not log.is_file():
             raise InputError(f"{log}: the {bench} run at {corner}, {say_iref(iref)} is missing (make {target})")
@@ -1451,7 +1453,7 @@ def keeper_section(add, runs, args, sources, whole):
     add("")
     array = sources.get("dietra_array")
     add(f"Runs: `make keeper` (`signoff sim {args.config} keeper --corner C --at iref=I --samples 0 "
-        f"--out {args.keeper}/C_I`), not part of the whole run; run logs dated "
+        f"--out {args.keeper}/dietra_keeper_C_I`), not part of the whole run; run logs dated "
         f"{files_dated(run['log'] for run in runs.values())} (UTC, their files' times). Netlist: "
         "schematic in every run, the bench-only copy of dietra_core and dietra_array with the "
         "ammeters (build/bench/dietra_core_keepers.spice, which scripts/probe_keepers.py made from "
@@ -1512,7 +1514,7 @@ def fall_section(add, runs, args, sources, whole):
         "largest minus least from the step to the run's end.")
     add("")
     add(f"Runs: `make fall` (`signoff sim {args.config} fall --corner C --at iref=I --samples 0 "
-        f"--out {args.fall}/C_I`, the extracted array unless FALL_FLAGS=--schematic), not part of the "
+        f"--out {args.fall}/dietra_fall_C_I`, the extracted core unless FALL_FLAGS=--schematic), not part of the "
         f"whole run; run logs dated {files_dated(run['log'] for run in runs.values())} (UTC, their "
         f"files' times). Netlists: {same_cells_text('fall', runs, whole)}.")
     add("")

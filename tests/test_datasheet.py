@@ -40,7 +40,7 @@ ARGS = ["--root", ".", "--spec", "run/case/spec", "--array-spec", "run/case_arra
         "--core-spec", "run/case_core/spec", "--core-config", "signoff/case_core.toml", "--ir", "doc/ir.md",
         "--wake", "wake", "--keeper", "keeper", "--fall", "fall", "--commit", "abc1234", "--date", "2026-01-01", "--out", "out/datasheet.md"]
 
-# The keeper runs of the case (keeper/C_I/spec/keeper/C_iref_I/run.log.in, self-written):
+# The keeper runs of the case (keeper/dietra_keeper_C_I/spec/keeper/C_iref_I/run.log.in, self-written):
 # keeper_pct_k = base + 0.001 k and clamp_lsb_k = base + 0.0001 k but for the ones named here.
 # tt 5 uA: keeper 0 at 0.2477 % (the largest at the first k and over the runs: missed), clamp 0
 # at 0.004419 LSB; tt 20 uA: keeper 14 at 0.08 % (the largest at the last k, met); ss_cold 5 uA:
@@ -65,7 +65,7 @@ KEEPER_KNOWN = [
     "- Least margin of K over the sink edge + 50 mV: -20 mV at ss_cold, 5 uA, **missed**.",
     "- Least margin of H under the copy edge - 50 mV: -20 mV at ff_hot, 20 uA, **missed**.",
 ]
-# The fall runs of the case (fall/C_I/spec/fall/C_iref_I/run.log.in, self-written): every
+# The fall runs of the case (fall/dietra_fall_C_I/spec/fall/C_iref_I/run.log.in, self-written): every
 # comparator 0 released, ss_cold 5 uA the slowest at 5 uA (412.3 ns, missed); the tt runs'
 # cells are the whole run's, ss_cold 20 uA's array is its schematic, the rest not recorded.
 FALL_KNOWN = [
@@ -81,11 +81,11 @@ FALL_LOG = "fall/{}/spec/fall/{}/run.log"
 
 
 def keeper_log(corner, iref):
-    return KEEPER_LOG.format(f"{corner}_{iref}", f"{corner}_iref_{iref}")
+    return KEEPER_LOG.format(f"dietra_keeper_{corner}_{iref}", f"{corner}_iref_{iref}")
 
 
 def fall_log(corner, iref):
-    return FALL_LOG.format(f"{corner}_{iref}", f"{corner}_iref_{iref}")
+    return FALL_LOG.format(f"dietra_fall_{corner}_{iref}", f"{corner}_iref_{iref}")
 
 
 # The drawn core's configuration of the case (signoff/case_core.toml, run/case_core, doc/ir.md,
@@ -153,12 +153,12 @@ KNOWN = [
 # Words the datasheet must hold within a paragraph.
 SNIPPETS = [
     "(make datasheet-wake), not part of the whole run; run logs dated 2026-01-01 (UTC",
-    "--out keeper/C_I`), not part of the whole run; run logs dated 2026-01-02 (UTC",
+    "--out keeper/dietra_keeper_C_I`), not part of the whole run; run logs dated 2026-01-02 (UTC",
     "where the whole run simulated dietra_array extracted by Magic.",
     "equal at tt, 5 uA; other than the whole run's at tt, 20 uA (dietra_input); not compared, the "
     "whole run having recorded no cells at that corner, at ss_cold, 5 uA; not recorded (no "
     "cells.spice) at ss_cold, 20 uA; ff_hot, 5 uA; ff_hot, 20 uA.",
-    "--out fall/C_I`, the extracted array unless FALL_FLAGS=--schematic), not part of the whole run; "
+    "--out fall/dietra_fall_C_I`, the extracted core unless FALL_FLAGS=--schematic), not part of the whole run; "
     "run logs dated 2026-01-03 to 2026-01-04 (UTC",
     "Netlists: the cells of the runs at tt, 5 uA equal those of the whole run's benches; the others differ.",
     "whole sign-off run of commit abc1234, 2026-01-01",
@@ -170,7 +170,7 @@ SNIPPETS = [
 # The days the case's bench runs are dated (their run logs' modification times, UTC, set in
 # the copy: a checkout's times are the checkout's): the fall run at ff_hot, 20 uA a day later.
 RUN_DAYS = {"wake": "2026-01-01", "keeper": "2026-01-02", "fall": "2026-01-03",
-            "fall/ff_hot_20u": "2026-01-04"}
+            "fall/dietra_fall_ff_hot_20u": "2026-01-04"}
 
 
 def copy_case(folder):
@@ -447,7 +447,7 @@ TESTS = {
         ["| tt | 5 uA | 500 | **missed** | 0.04108 | extracted (dietra_array) |",
          "- Slowest release at 5 uA: 500 ns at tt, **missed**."]),
     "keeper_array_in_cells": lambda: check_fails(
-        edit("keeper/tt_5u/spec/keeper/tt_iref_5u/cells.spice", "* dietra_input\n",
+        edit("keeper/dietra_keeper_tt_5u/spec/keeper/tt_iref_5u/cells.spice", "* dietra_input\n",
              "* dietra_array, extracted by Magic\n.subckt dietra_array A\n.ends\n* dietra_input\n"),
         "a keeper run simulated dietra_array, not the ammeter copy"),
     "keeper_folder_missing": lambda: check_fails(remove_tree("keeper"), "the keeper runs' folder is missing"),
