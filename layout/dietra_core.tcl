@@ -306,13 +306,11 @@ lab VSS metal5 $XBSSC [expr {$YBOT + 1.0}]
 lab VDD metal5 $XBDDC [expr {$YBOT + 1.0}]
 
 # ----------------------------------------------------------------------------------------
-# the input's VSS: via4s along the bottom of its met4 sheet, up on met5 over the cell and
-# over the top of the array to the VSS bar
+# the input's VSS: from its met5 plate (each pair cell's sources tied to it where they are
+# drawn) up on met5 and over the top of the array to the VSS bar
 # ----------------------------------------------------------------------------------------
 lassign [at $OIN [list $ib1 $ib2]] xi1 yi1
 set yst [expr {$ay2 + 1.0 + $VSSIN_W/2.}]
-for {set x [expr {$xi1 + 4.0}]} {$x < $xi1 + $WIN - 4.0} {set x [expr {$x + 4.0}]} {v4 $x [expr {$yi1 + 1.0}]}
-rect metal5 [expr {$xi1 + 3.0}] [expr {$yi1 + 0.2}] [expr {$xi1 + $WIN - 3.0}] [expr {$yi1 + 1.8}]
 rect metal5 [expr {$xi1 + 3.0}] [expr {$yi1 + 0.2}] [expr {$xi1 + 3.0 + $VSSIN_W}] [expr {$yst + $VSSIN_W/2.}]
 hline metal5 [expr {$xi1 + 3.0}] [expr {$XBSS + $BAR_W}] $yst $VSSIN_W
 # ANODE pin on the left edge

@@ -393,18 +393,44 @@ box values [r5 [expr {$XK-.8}]] [r5 $Y1] [r5 [expr {$XK+.8}]] [r5 [expr {$YF+.8}
 erase metal4
 box values [r5 [expr {$XK-.8}]] [r5 [expr {$YF-1.0}]] [r5 [expr {$fb+.5}]] [r5 [expr {$YF+.8}]]
 erase metal4
+# VSS plate (met5, revision 4) over the whole cell, a via4 on every point of a 3 um grid where
+# the met4 sheet is whole: every pair cell's source current rises to met5 where it is drawn, so
+# no cell's current runs past another's sources. Fed from one edge, the met4 sheet alone lifted
+# the far rows' sources above MNI's (a parabolic drop that the 1:8 common centroid does not
+# cancel): -1.8 % of gain at 15 LSB, 20 uA on the resistive extraction (design note 49).
+set HOLES [list]
+for {set i 0} {$i < $NC} {incr i} {lappend HOLES [list [expr {$XSP($i)-.6}] [expr {$ysp1-.4}] [expr {$XSP($i)+.6}] [expr {$ysp2+.4}]]}
+lappend HOLES [list 0 [expr {$Y2-.65}] [expr {$XSP(2)+.6}] [expr {$Y1+.8}]]
+lappend HOLES [list [expr {$XK-.8}] $Y1 [expr {$XK+.8}] [expr {$YF+.8}]]
+lappend HOLES [list [expr {$XK-.8}] [expr {$YF-1.0}] [expr {$fb+.5}] [expr {$YF+.8}]]
+rect metal5 0 0 $XRIGHT $YTOP
+set nv4 0
+for {set x 1.5} {$x < $XRIGHT - 1.4} {set x [expr {$x + 3.0}]} {
+    for {set y 1.5} {$y < $YTOP - 1.4} {set y [expr {$y + 3.0}]} {
+        set ok 1
+        foreach h $HOLES {
+            lassign $h a b c d
+            if {$x > $a - 1.0 && $x < $c + 1.0 && $y > $b - 1.0 && $y < $d + 1.0} {set ok 0}
+        }
+        if {!$ok} continue
+        rect metal4 [expr {$x-.6}] [expr {$y-.6}] [expr {$x+.6}] [expr {$y+.6}]
+        rect via4 [expr {$x-.59}] [expr {$y-.59}] [expr {$x+.59}] [expr {$y+.59}]
+        incr nv4
+    }
+}
+puts "VSS plate: $nv4 via4 from the met4 sheet"
 
 # ----------------------------------------------------------------------------------------
-# pins: VSS on the met4 sheet (bottom centre); VDD a met3 stub at the top right (no device)
+# pins: VSS on the met5 plate (bottom centre); VDD a met3 stub at the top right (no device)
 # ----------------------------------------------------------------------------------------
-lab VSS metal4 [expr {$XRIGHT/2.}] 0.5
+lab VSS metal5 [expr {$XRIGHT/2.}] 0.5
 rect metal3 [expr {$XRIGHT-2.0}] [expr {$NR*$PYR}] $XRIGHT [expr {$NR*$PYR+.6}]
 lab VDD metal3 [expr {$XRIGHT-1.0}] [expr {$NR*$PYR+.3}]
 
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "dietra_input: %.2f x %.2f um, lower-left (%.3f, %.3f)" [expr {$bx2-$bx1}] [expr {$by2-$by1}] $bx1 $by1]
-puts [format "pins: ANODE met3 (0.300, %.3f); PB met3 (%.3f, %.3f); VSS met4 (%.3f, 0.500); VDD met3 (%.3f, %.3f)" \
+puts [format "pins: ANODE met3 (0.300, %.3f); PB met3 (%.3f, %.3f); VSS met5 (%.3f, 0.500); VDD met3 (%.3f, %.3f)" \
     $Y1 [expr {$XRIGHT-.3}] [expr {$ybase + $PYR/2.}] [expr {$XRIGHT/2.}] [expr {$XRIGHT-1.0}] [expr {$NR*$PYR+.3}]]
 writeall force dietra_input
 gds write dietra_input.gds
