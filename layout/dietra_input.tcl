@@ -395,9 +395,10 @@ box values [r5 [expr {$XK-.8}]] [r5 [expr {$YF-1.0}]] [r5 [expr {$fb+.5}]] [r5 [
 erase metal4
 # VSS plate (met5, revision 4) over the whole cell, a via4 on every point of a 3 um grid where
 # the met4 sheet is whole: every pair cell's source current rises to met5 where it is drawn, so
-# no cell's current runs past another's sources. Fed from one edge, the met4 sheet alone lifted
-# the far rows' sources above MNI's (a parabolic drop that the 1:8 common centroid does not
-# cancel): -1.8 % of gain at 15 LSB, 20 uA on the resistive extraction (design note 49).
+# no cell's current runs far past another's sources (a drop that grows along the sheet is
+# parabolic, which the 1:8 common centroid does not cancel). With the sheet fed from its
+# bottom edge alone, MNM's mean Vgs stood 0.06 mV under MNI's at 15 LSB, 20 uA on the
+# resistive extraction (design note 49).
 set HOLES [list]
 for {set i 0} {$i < $NC} {incr i} {lappend HOLES [list [expr {$XSP($i)-.6}] [expr {$ysp1-.4}] [expr {$XSP($i)+.6}] [expr {$ysp2+.4}]]}
 lappend HOLES [list 0 [expr {$Y2-.65}] [expr {$XSP(2)+.6}] [expr {$Y1+.8}]]
