@@ -369,7 +369,10 @@ row; *low* a figure or a check of the process.
        before): the residue is 0.107 mV for each LSB that a copy carries less than MPD's
        fingers at 15 LSB (each finger's own source resistance in the extraction), which
        cancels at that copy's trip; beside it 0.25 mV at most. Three attempts recorded; the row
-       stays open with its figure (signoff/pending). The thresholds: see note 49 and doc/ir.md
+       stays open with its figure (signoff/pending). make ir (doc/ir.md, 20 uA, tt): DNL 0.034
+       LSB on the resistive extraction (0.006 C only; revision 3 as drawn -0.51 LSB): met; but
+       the thresholds fall from T_7 up, to -0.226 LSB at T_14 (gain -1.92 % against -0.30 %),
+       a level-dependent part whose cause is open (note 49)
    * - R32
      - Listing the flat core breaks the probes into it (the step's xcore.xg7.mid and
        xcore.xar.x7, the fall's xar.y0), the anode deck's @m probes, the model's block runs

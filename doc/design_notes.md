@@ -568,6 +568,26 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     same operating point took about 5 minutes. The IR bench's operating point takes 4 to 10
     minutes (the kit's models need ngspice's hsa mode, in which the solution starts with gmin
     stepping).
+49. **The 15 thresholds on the resistive extraction (make ir, doc/ir.md; R31).** One DC sweep
+    of an ideal input over (k + 0.5) LSB, k = 0 .. 14, at 20 uA, tt (benches/ir_thresholds.py:
+    at level k, copy k's and group k's drain currents and the copy's slope give T_k). Checked
+    against a direct DC sweep of T[k] on the C-only extraction: within 0.004 LSB at T_7 and
+    0.019 LSB at T_14 (the keepers' and clamps' small currents at the trip, left out by the
+    method, the same on both netlists). The sweep took longer than a run's 30 minutes on the
+    resistive extraction in ngspice's hsa mode (every DC point restarted with gmin stepping):
+    the bench now runs ngspice in its own mode (the C-only thresholds the same to 1e-7 LSB, the
+    IR bench's figures the same to 1e-4 mV) with 90 minutes allowed, and took 21 minutes.
+    Result (commit 3b0129a's circuit, 2026-12-25): DNL 0.034 LSB (C only 0.006; revision 3 as
+    drawn, by the review's sweep: -0.51 LSB at code 14), INL 0.103 LSB (0.018), endpoint gain
+    -1.92 % (-0.30 %). T_0 .. T_6 stand 0.001 .. 0.007 LSB above the C-only ones, and from
+    T_7 up they fall progressively, to -0.226 LSB at T_14. At each level k the copy carries
+    +0.05 .. +0.86 % more and the group +0.24 .. -0.63 % less than on the C-only extraction
+    (the group's deviation turns negative from k = 9), while the IR bench at 15 LSB shows
+    every group within 0.24 mV of MNR and copy 14 within 0.04 mV of MPD: the level-dependent
+    part of this is not found yet (open: next, each group's units against MNR and each copy
+    against MPD at every level of the sweep). The input mirror's met5 VSS plate (note 54)
+    moved the resistive gain from -1.79 to -1.92 % (T_14 -0.207 -> -0.226 LSB). The gain row
+    gain_error is judged on the C-only extraction and is open already (signoff/pending).
 50. **What the drawn core costs a transient (R33).** The step deck at tt, 20 uA, run by hand
     (ngspice alone, the run folder's deck) on three netlists of the core, one machine at a
     load of about 4: revision 3's (its extracted array, the schematic input and gain stages)
@@ -634,3 +654,14 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     power, model agreement, gain_error and every logic and flow figure moved by less than a
     tenth of their margins (DNL 0.193 -> 0.176 LSB, INL 0.180 -> 0.166, first 0.408 .. 0.571
     -> 0.432 .. 0.547 LSB, power 9.76 -> 9.76 mW, model 0.056 -> 0.056 LSB).
+54. **The input mirror's VSS (commit ce682aa).** Its met4 VSS sheet was tied to the core's
+    met5 strap by a row of via4 along the cell's bottom edge, so the pair cells' source
+    currents ran up to 41 um along the sheet to reach it; with MNI in the middle row and the
+    eight MNM in all three, a drop that grows along the sheet is parabolic and the common
+    centroid does not cancel it. Measured on the resistive extraction at 15 LSB, 20 uA (the IR
+    bench's operating point): MNM's mean Vgs 0.06 mV under MNI's (about -0.1 % on the 1:8
+    ratio), so small that it did not explain note 49's gain. The cell now carries a met5 VSS
+    plate over its whole area with a via4 on every point of a 3 um grid where the met4 sheet
+    is whole (282), and the core's strap joins the plate; DRC and LVS clean. It moved the
+    resistive thresholds' gain by -0.13 % (note 49), kept for the lower source resistance; the
+    whole run RUN4's figures are of the circuit before it (README, Results).
