@@ -362,17 +362,22 @@ def read_raw(path):
     return out
 
 
+def deck_head(env, title):
+    """The lines every deck of the core's command benches opens with: title, the models and
+    the netlist, the corner's supply and I_REF, KLU."""
+    return [f"* {title}",
+            f".include {env['header']}",
+            f".include {env['netlist']}",
+            f".param vdd={env['vdd']:g}",
+            f".param iref={env['iref']:g}",
+            ".option klu",
+            "VDD vdd 0 {vdd}"]
+
+
 def deck(env, ports):
     """ir.sp: the core at 15 LSB, one operating point, every node written to ir.raw."""
     nets = {p: ("0" if p == "vss" else p) for p in CORE_PORTS}
-    return "\n".join([
-        f"* DIETRA IR bench: dietra_core at {IN_LSB} LSB, one operating point",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".param vdd={env['vdd']:g}",
-        f".param iref={env['iref']:g}",
-        ".option klu",
-        "VDD vdd 0 {vdd}",
+    return "\n".join(deck_head(env, f"DIETRA IR bench: dietra_core at {IN_LSB} LSB, one operating point") + [
         f"* ideal currents: {IN_LSB} I_REF into ANODE, I_REF into IREF",
         f"IIN 0 anode {{{IN_LSB}*iref}}",
         "IREF 0 iref {iref}",

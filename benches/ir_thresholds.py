@@ -54,14 +54,7 @@ def devices(subs):
 
 def deck(env, ports, probes):
     nets = {p: ("0" if p == "vss" else p) for p in ib.CORE_PORTS}
-    lines = [
-        "* DIETRA thresholds: dietra_core, one DC sweep of the input over (k + 0.5) I_REF",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".param vdd={env['vdd']:g}",
-        f".param iref={env['iref']:g}",
-        ".option klu",
-        "VDD vdd 0 {vdd}",
+    lines = ib.deck_head(env, "DIETRA thresholds: dietra_core, one DC sweep of the input over (k + 0.5) I_REF") + [
         "IIN 0 anode {0.5*iref}",
         "IREF 0 iref {iref}",
         "XDUT " + " ".join(nets[p] for p in ports) + f" {ib.CORE}",

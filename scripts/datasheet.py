@@ -1380,12 +1380,7 @@ def write(args):
             f"{checks.get('drc', 'not run')}, LVS {checks.get('lvs', 'not run')}, extraction "
             f"{checks.get('pex', 'not run')}.")
         add("")
-    layout_png = root / args.plots / "dietra_array_layout.png"
-    if layout_png.is_file():
-        add(f"![dietra_array layout]({_rel(layout_png, root / Path(args.out).parent)})")
-    else:
-        add("The picture is not drawn (make layout-png).")
-    add("")
+    picture(add, root, args, "dietra_array")
     core_layout(add, args, root, core_config, report_core, core_resistive)
     add("## Not measured in this run, and open items")
     add("")
@@ -1427,9 +1422,14 @@ def core_layout(add, args, root, core_config, report, resistive):
     else:
         add(f"No report.json beside {args.core_spec}: the core's area, wiring and checks are not known.")
     add("")
-    picture = root / args.plots / "dietra_core_layout.png"
-    if picture.is_file():
-        add(f"![dietra_core layout]({_rel(picture, root / Path(args.out).parent)})")
+    picture(add, root, args, "dietra_core")
+
+
+def picture(add, root, args, cell):
+    """The cell's layout picture (make layout-png), or a line saying it is not drawn."""
+    png = root / args.plots / f"{cell}_layout.png"
+    if png.is_file():
+        add(f"![{cell} layout]({_rel(png, root / Path(args.out).parent)})")
     else:
         add("The picture is not drawn (make layout-png).")
     add("")
