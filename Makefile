@@ -114,9 +114,11 @@ unit-tests: netlists
 # Cores for each (R33): one ngspice run on the drawn core holds about 1.75 GB (the kit's models
 # and the extracted core), so the three together run at most 10 at once in the machine's 24 GB;
 # with a signoff run on each configuration's default of all cores, the kernel killed function
-# runs for memory (design note 52).
-SIGNOFF_J_MAIN ?= 7
-SIGNOFF_J_CORE ?= 2
+# runs for memory (design note 52). The main configuration takes all 8 (its last runs, the
+# mismatch samples of the staircase, then run 8 at once); the core's and the array's, one
+# run at a time, end well before it.
+SIGNOFF_J_MAIN ?= 8
+SIGNOFF_J_CORE ?= 1
 SIGNOFF_J_ARRAY ?= 1
 signoff: netlists
 	@mkdir -p build

@@ -626,8 +626,9 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     run on the drawn core holds about 1.75 GB, and the three configurations, each run by
     signoff on all 8 cores, put up to 24 runs on the 24 GB machine (revision 3's two had
     fewer big runs at once; a scratch threshold run of 2 GB beside them tipped it). Fix: make
-    signoff runs dietra.toml on 7 cores, dietra_core.toml on 2 and dietra_array.toml on 1
-    (SIGNOFF_J_*), at most 10 runs at once, about 18 GB. The four runs were then rerun alone
+    signoff runs dietra.toml on 8 cores and dietra_core.toml and dietra_array.toml on one each
+    (SIGNOFF_J_*), at most 10 runs at once, about 18 GB (a second whole run on 7, 2 and 1
+    left the last of the eight staircase samples to run alone at the end). The four runs were then rerun alone
     (`signoff sim`, the same commit's circuit): see note 53. (b) function_mismatch read 12
     wrong codes in one of its 8 samples (tt, 5 uA, sample 4): levels 12, 13 and 14 one code
     high both up and down, the signature of a random gain error near -4 % (T_12 under 12
