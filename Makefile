@@ -1,7 +1,7 @@
 # DIETRA: 4-bit current-mode flash ADC on SKY130.
 #   make          build every netlist from source, then run the whole circuit at the
 #                 typical corner (function bench, I_REF 5 and 20 uA, both at once) and print
-#                 a line as each run ends and its codes (about 8 minutes on 8 cores)
+#                 a line as each run ends and its codes (about 15 minutes on 8 cores on the drawn core)
 #   make netlists leaf netlists (xschem), the array and its layout, the encoder (Yosys -> kit
 #                 cells, and the stock flow's routed netlist, which the benches simulate)
 #   make test     what CI runs: the measurement tests, then `signoff run` whole on the three configurations

@@ -271,7 +271,10 @@ row; *low* a figure or a check of the process.
      - 8.2 minutes in all (netlists 1.1 min, the function runs 6.7 and 7.1 min beside each
        other), 0 wrong codes at both I_REF, a line per run as it ended. Revision 3 (commit
        52606b5, fresh clone, idle machine): 8.0 minutes, the runs 6.7 and 6.8 min, 0 wrong
-       codes. Met (<= 10 min)
+       codes. Met (<= 10 min). Revision 4: not rerun in a fresh clone; a function run on the
+       drawn core took 16 to 20 minutes in the second whole run beside nine others and 14
+       minutes beside five (revision 3: about 8 and 7), so make now takes about 15 minutes:
+       missed (R33: the drawn input's fingers, note 50)
    * - R26
      - The flow buffered the asynchronous inputs for hold (52 of 99 cells); RST_N's release
        had no synchroniser

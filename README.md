@@ -209,7 +209,8 @@ their fixes: doc/design_notes.md.
                      # layout from source, then run the whole circuit at the typical corner,
                      # I_REF 5 and 20 uA at once, and print a line as each run ends and the
                      # retimed code of each staircase level: 8.0 minutes in a fresh clone of
-                     # commit 52606b5 on an idle 8-core machine (the two runs 6.7 and 6.8 min)
+                     # commit 52606b5 on an idle 8-core machine (revision 3); on the drawn
+                     # core a function run takes about 14 minutes, so now about 15 (not rerun)
     make test        # what CI runs: the measurement tests, then signoff run, whole, on
                      # signoff/dietra.toml, signoff/dietra_array.toml and signoff/dietra_core.toml
     make layout      # build/layout/dietra_core.gds and its cells (dietra_array, dietra_input,
