@@ -163,10 +163,10 @@ Datasheet figures without a row (extracted core unless named; RUN3 is revision 3
 - Falling step 8 -> 4 LSB with the same lead (R12, code_down): 4 at tt, 20 uA and at
   ss_cold, 5 at tt, 5 uA and at ff_hot (as in revision 3; comparator 4's surplus, 3.5 LSB,
   is beyond the clamp's 0.75 LSB, so its copy leaves triode).
-- Fall 1 -> 0.25 LSB (R23, `make fall`, commit 52606b5's circuit, 2026-12-25; budget 400 ns
-  at 5 uA): comparator 0 released after 249 / 93 ns (tt, 5 / 20 uA), 206 / 74 ns (ss_cold),
-  359 / 124 ns (ff_hot) (revision 2: 924 ns at ff_hot, 5 uA); Y[0] moves 35 .. 86 mV
-  (revision 2: 0.47 V).
+- Fall 1 -> 0.25 LSB (R23, `make fall` on the extracted core, commit 3b0129a, 2026-12-25;
+  budget 400 ns at 5 uA): comparator 0 released after 256 / 94 ns (tt, 5 / 20 uA), 213 / 79 ns
+  (ss_cold), 368 / 128 ns (ff_hot) (RUN3: 249 / 93, 206 / 74, 359 / 124 ns; revision 2: 924 ns
+  at ff_hot, 5 uA); Y[0] moves 35 .. 86 mV.
 - Keeper and clamps at the trip (R18, R28, `make keeper`, schematic ammeter copy, rerun on
   revision 4's commit 38a8539 the same day, the same figures as revision 3's):
   keeper current at the trip 0.034 .. 0.082 % of its group at k = 14, at most 0.19 % at
@@ -177,9 +177,9 @@ Datasheet figures without a row (extracted core unless named; RUN3 is revision 3
   surplus stands 291 .. 338 mV under the copy cascode's edge at 5 uA; at 20 uA 11 mV under
   it at ss_cold and over it by 30 mV (tt) and 88 mV (ff_hot): the 20 uA window misses its
   budget of 50 mV on each side (note 36).
-- Wake from dark to 1 LSB (`make datasheet-wake`, same day; 5 / 20 uA): 196 / 76 ns (tt),
-  174 / 66 ns (ss_cold), 245 / 86 ns (ff_hot) (revision 2: 416 / 136 ns at tt; the larger
-  pedestal).
+- Wake from dark to 1 LSB (`make datasheet-wake` on the extracted core, commit 3b0129a, same
+  day; 5 / 20 uA): 206 / 76 ns (tt), 176 / 66 ns (ss_cold), 246 / 86 ns (ff_hot) (RUN3: 196 /
+  76, 174 / 66, 245 / 86 ns; ANODE's drawn input adds 10 ns at tt, 5 uA).
 - Crossings (R15, R28, `make crossings` on revision 3's circuit, commit 52606b5, 2026-12-25,
   doc/crossings.md; not rerun on the drawn core; anode, first, step and fall on the extracted
   array, the keeper bench on its schematic copy): every anode and
