@@ -21,8 +21,8 @@ run of revision 3, 2026-12-25), on the extracted array unless a row says schemat
 bench on the extracted array, commit dbd096c's circuit, 2026-12-25); crossings: ``make
 crossings``, doc/crossings.md (the same day).
 Revision 4's runs: ``signoff sim signoff/dietra_core.toml ir`` (the core's resistive
-extraction), ``make ir`` (doc/ir.md) and the whole run of all three configurations (`RUN4`,
-named in each row). Design failures met on the way, with cause and fix: doc/design_notes.md
+extraction), ``make ir`` (doc/ir.md) and `RUN4`, the clean-clone CI of commit 3b0129a
+(2026-12-25, all three configurations whole; its figures in README.md and doc/datasheet.md). Design failures met on the way, with cause and fix: doc/design_notes.md
 (notes 1 to 49).
 
 Severity: *high* breaks a binding row at some corner; *medium* eats a budget or a project
@@ -423,7 +423,8 @@ row; *low* a figure or a check of the process.
 CI time budget (R24, R30)
 -------------------------
 
-Core-minutes per bench: runs times minutes each. *Before*: revision 2's decks (SPARSE solver;
+Core-minutes per bench: runs times minutes each. *RUN4*: the same reading of revision 4's
+clean-clone CI (scripts/run_times.py on its three configurations). *Before*: revision 2's decks (SPARSE solver;
 TMAX 5 / 20 / 2 ns on the staircase / ramp / step, TRTOL 1; F1 on function_tt), one run of
 each bench measured at tt, 5 uA on the extracted array, five or six runs at once on the idle
 8-core machine (design note 27), times the number of runs of the whole run; the clean-clone
@@ -449,73 +450,104 @@ extracted array holds the clamps and limit sources, with the step on Gear integr
      - Budget, core-min
      - After (RUN24): core-min (longest run, min)
      - RUN3: core-min (longest run, min)
+     - RUN4 (revision 4): core-min (longest run, min)
    * - function (function_tt, function, function_mismatch, iref_pin)
      - 14
      - 12.3 / 172
      - 115
      - 124.6 (11.6): over its line by 8 %
      - 108.1 (9.0)
+     - 237.2 (20.0)
    * - ramp (dnl, inl, first_transition, dnl_stretch, gain_error, gain_sigma)
      - 54
      - 4.8 / 261
      - 60
      - 51.5 (2.1)
      - 53.3 (1.7)
+     - 113.3 (2.8)
    * - step (step_code, step_code_tt, step_lead, step_mismatch)
      - 22
      - 1.9 / 41
      - 45
      - 43.7 (2.3)
      - 28.7 (1.4), Gear (note 41)
+     - 53.8 (3.0)
    * - model (model_agreement)
      - 6
      - 4.8 / 29
      - 15
      - 9.3 (2.2)
      - 11.7 (2.4)
+     - 20.2 (4.2)
    * - fault F1
      - 2 function before; 2 step now (step_code_tt)
      - 12.3 / 25
      - 10
      - 5.4 (1.9), with the copy's extraction
      - 3.9 (1.4)
+     - 8.0 (3.0)
    * - fault F2 (layout rebuilt, model_agreement)
      - 6 model and the layout
      - 4.8 / 30
      - 20
      - 13.5 (4.6)
      - 16.7 (5.7)
+     - 27.5 (9.3), the core rebuilt too
    * - first (dietra_array.toml), F3, DRC, LVS, extraction
      - 16 and 8
      - about 1.5 / 28 (deck unchanged)
      - 30
      - 33.8 (2.7): over its line by 13 %
      - 24.2 (1.8): first, DRC, F3
+     - 52.3 (3.4): first 44.6, DRC, F3
    * - power, anode
      - 2
      - 2.8
      - 5
      - 2.9 (2.6)
      - 3.2 (2.8)
+     - 6.1 (6.0)
    * - flow (and the flow inside make netlists), encoder_bench, encoder_reset, F4
      - 4 and 3
      - 1
      - 5
      - 0.9 (0.9), and about 1 in make netlists
      - 1.1 (1.1)
+     - 2.1 (2.0)
    * - make netlists, unit tests
      - -
      - 1.5
      - 5
      - 1.3 (wall)
      - not read
+     - not read
+   * - the core's configuration (dietra_core.toml, revision 4): resistive extraction, DRC,
+       LVS, anode, ir, F5; and the core's C-only extraction in dietra.toml
+     - 1, 2, 4 and 6
+     - -
+     - -
+     - -
+     - -
+     - 41.4 (12.3): ir 22.2, anode 9.5, extraction 4.3, F5 2.0, DRC 1.8; 1.0 in dietra.toml
    * - **Sum**
      - 
      - **about 590**
      - **310**
      - **about 288**
      - **251.4**
+     - **561.4**
 
+Wall time, revision 4 (R33): RUN4's clean-clone CI (commit 3b0129a, empty HOME, 8 cores)
+took 82.8 minutes (make test 4,965 s; signoff/dietra.toml 4,793 s, of which the faults 590 s)
+and 469 CPU-minutes (28,127 s user), against 33.7 minutes and 222 before: within CI's 120
+minutes, over the 45 aimed (missed). Three causes, each measured: the drawn core costs a
+transient about 26 % more (note 50: the input's 558 fingers about 17 points); the core's own
+configuration adds 41 core-minutes (its resistive operating points take 9 to 12 minutes
+each); and the memory limit (note 52): with dietra.toml on 7 cores beside the other two, its
+last staircase sample ran alone for its last 14 minutes, and the fall and wake runs of the
+datasheet ran on the same machine for part of it. The Makefile now gives dietra.toml all 8
+cores and the other two one each; the next lever is the function runs (237 core-minutes, 20
+minutes the longest), whose timepoints are unchanged (note 50) but each costs more.
 Wall time: RUN3's clean-clone CI took 33.7 minutes (make test 2,023 s; signoff/dietra.toml
 1,931 s, of which the faults 344 s) on the idle 8-core machine, and 222 CPU-minutes, so
 revision 3 adds no CPU-minutes to CI (the step's Gear integration pays for the larger array).

@@ -82,38 +82,35 @@ R33).
 ## Results
 
 Revision 4 draws the whole core (RUN4 below). Every figure of the table is from the whole
-`signoff run` of the three configurations on a clean clone of commit 38a8539 (2026-12-25, 8
-cores), the circuit as drawn now but for the input mirror's met5 VSS plate (design notes 52
-and 54), with the analog core **extracted** from its drawn layout (Magic; C only in
-signoff/dietra.toml, with wire resistance in signoff/dietra_core.toml; the encoder the flow's
-routed kit-cell netlist), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA; the ramp rows and gain_sigma with 8 fixed-seed
-mismatch samples at every corner, step_mismatch and function_mismatch with 8 and 4 samples at
-tt. Four function runs of that run (ss_cold and ff_hot) were killed for memory (note 52) and
-were rerun alone on the same circuit (`signoff sim`, same day). The model row compares the
+`signoff run` of the three configurations on a clean clone of commit 3b0129a (2026-12-25, 8
+cores, empty HOME; the circuit as drawn now), with the analog core **extracted** from its
+drawn layout (Magic; C only in signoff/dietra.toml, with wire resistance in
+signoff/dietra_core.toml; the encoder the flow's routed kit-cell netlist), at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C), I_REF 5 and 20 uA;
+the ramp rows and gain_sigma with 8 fixed-seed mismatch samples at every corner,
+step_mismatch and function_mismatch with 8 and 4 samples at tt. The model row compares the
 real-number model with the transistor ramp on the extracted core; the logic rows are Icarus
 runs of the model, the encoder RTL and its Yosys and routed kit gates, and the stock OpenROAD
 flow. signoff/dietra_array.toml passes whole (DRC, LVS, extraction, first_transition, F3
 caught: SIGNOFF PASS); signoff/dietra_core.toml passes DRC, LVS, resistive extraction, the
-anode row and F5, with ir_mirror open (SIGNOFF OPEN); F1 and F2 were caught on the first
-extraction. Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off;
-signoff/dietra.toml's state is SIGNOFF OPEN, its misses (gain_error, gain_sigma and now
-function_mismatch, project rows) in signoff/pending; every row of the specification is met.
-doc/datasheet.md is generated from the whole run (`make datasheet`) and gives least, typical
-and greatest for every row.
+anode row and F5, with ir_mirror open (SIGNOFF OPEN). Only the last line of a `signoff run`,
+SIGNOFF PASS, is a sign-off; signoff/dietra.toml's state is SIGNOFF OPEN, its misses
+(gain_error, gain_sigma and now function_mismatch, project rows) in signoff/pending; every
+row of the specification is met. doc/datasheet.md is generated from the same run (`make
+datasheet`) and gives least, typical and greatest for every row.
 
 | Row | Limit | Result (worst) | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: wrong codes, staircase up and down | 0 | 0 | tt, 5 and 20 uA | extracted core | met |
 | function: the same, every corner | 0 | 0 | every corner, both I_REF | extracted core | met |
-| dnl (8 samples) | <= 0.5 LSB | 0.176 LSB | ss_cold, 5 uA, sample 2 | extracted core | met |
+| dnl (8 samples) | <= 0.5 LSB | 0.178 LSB | ss_cold, 5 uA, sample 2 | extracted core | met |
 | inl (8 samples) | <= 0.5 LSB | 0.166 LSB | ss_cold, 5 uA, sample 8 | extracted core | met |
 | first_transition (8 samples) | 0.1 .. 0.9 LSB | 0.432 .. 0.547 LSB | ff_hot 5 uA sample 2 / ss_cold 5 uA sample 5 | extracted core | met |
-| dnl_stretch | <= 0.3 LSB | 0.176 LSB | ss_cold, 5 uA | extracted core | met (stretch) |
-| step_code (4 -> 8 LSB) | 8 | 8 | every corner, both I_REF; least lead 19.7 ns (ff_hot, 20 uA), 32.9 ns at ff_hot, 5 uA | extracted core | met |
-| step_lead (20 uA) | >= 50 ns | 19.7 ns | ff_hot | extracted core | missed (stretch) |
+| dnl_stretch | <= 0.3 LSB | 0.178 LSB | ss_cold, 5 uA | extracted core | met (stretch) |
+| step_code (4 -> 8 LSB) | 8 | 8 | every corner, both I_REF; least lead 19.6 ns (ff_hot, 20 uA), 32.8 ns at ff_hot, 5 uA | extracted core | met |
+| step_lead (20 uA) | >= 50 ns | 19.6 ns | ff_hot | extracted core | missed (stretch) |
 | anode (320 uA, ss_cold), signoff/dietra.toml | <= 1.1 V | 0.783 V | ss_cold, 20 uA | extracted core (C only) | met |
-| anode, signoff/dietra_core.toml (locked, the core alone) | <= 1.1 V | 0.814 V | ss_cold, 20 uA | extracted core with wire resistance | met |
+| anode, signoff/dietra_core.toml (locked, the core alone) | <= 1.1 V | 0.813 V | ss_cold, 20 uA | extracted core with wire resistance | met |
 | power (16 LSB, 20 uA, tt) | <= 10 mW | 9.76 mW | tt, 20 uA | extracted core | met |
 | model_agreement | <= 0.25 LSB | 0.056 LSB (0.006 .. 0.056) | ff_hot, 5 uA | model against the transistor ramp on the extracted core | met |
 | logic_bench (10819 checks) | 0 failures | 0 | - | model and encoder RTL (Icarus) | met |
@@ -124,11 +121,11 @@ and greatest for every row.
 | first_transition, drawn array's configuration (8 samples) | 0.1 .. 0.9 LSB | 0.452 .. 0.531 LSB | tt, 5 uA (signoff runs this sampled row at tt only) | extracted array | met |
 | iref_pin (project row, R4) | +-0.1 % | -0.0138 .. -0.0036 % | every function run | extracted core | met |
 | step_code_tt (project row; F1's row) | 8 | 8 | tt, 5 and 20 uA | extracted core | met |
-| step_mismatch (project row, C1), 8 samples | 8 | 8 | tt, both I_REF, all 16 samples (leads 32.6 .. 57.8 ns at 5 uA, 17.7 .. 28.6 ns at 20 uA) | extracted core | met |
+| step_mismatch (project row, C1), 8 samples | 8 | 8 | tt, both I_REF, all 16 samples (leads 32.5 .. 57.7 ns at 5 uA, 17.7 .. 28.7 ns at 20 uA) | extracted core | met |
 | function_mismatch (project row, C1), 4 samples | 0 | 12 | tt, 5 uA, sample 4 (levels 12 .. 14 one code high: a -4 % gain-error draw); the other 7 samples 0 | extracted core | missed (pending) |
-| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.83 % | ff_hot, 5 uA; -2.54 (ff_hot, 20 uA), -1.27 (tt, 5 uA), +0.52 (ss_cold, 20 uA); -0.49 (tt, 20 uA) and -0.23 (ss_cold, 5 uA) within | extracted core | missed (pending) |
-| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.15 % | ss_cold, 5 uA; 0.98 (tt, 5 uA), 0.79 (ff_hot, 5 uA), 0.78 (ss_cold, 20 uA), 0.65 (tt, 20 uA), 0.53 (ff_hot, 20 uA) within | extracted core | missed (pending) |
-| ir_mirror (project row, R31), the core alone | <= 0.5 mV | 1.53 mV | ff_hot, 20 uA (1.49 at tt); copy 0 against MPD at 15 LSB; every sink group within 0.24 mV of MNR | extracted core with wire resistance | missed (pending) |
+| gain_error (project row, R14), no mismatch | -0.5 .. 0.5 % | -2.83 % | ff_hot, 5 uA; -2.54 (ff_hot, 20 uA), -1.28 (tt, 5 uA), +0.53 (ss_cold, 20 uA); -0.49 (tt, 20 uA) and -0.24 (ss_cold, 5 uA) within | extracted core | missed (pending) |
+| gain_sigma (project row, R19), sample sigma of 8 | <= 1.0 % | 1.16 % | ss_cold, 5 uA; 0.98 (tt, 5 uA), 0.79 (ff_hot, 5 uA), 0.77 (ss_cold, 20 uA), 0.65 (tt, 20 uA), 0.53 (ff_hot, 20 uA) within | extracted core | missed (pending) |
+| ir_mirror (project row, R31), the core alone | <= 0.5 mV | 1.53 mV | ff_hot, 20 uA (1.50 at tt); copy 0 against MPD at 15 LSB; every sink group within 0.24 mV of MNR | extracted core with wire resistance | missed (pending) |
 | logic_reset_register (project row) | 0 unknown bits | 0 | - | RTL and synthesised kit gates (Icarus) | met |
 | logic_reset_sync (project row, R26) | 0 failed checks | 0 of 60 | - | RTL, Yosys and routed kit gates (Icarus) | met |
 | flow_hold_buffers_on_t (project row, R26) | 0 | 0 (72 cells, 2 hold buffers, both on the synchroniser) | - | routed encoder (OpenROAD) | met |
@@ -136,14 +133,14 @@ and greatest for every row.
 Revision 4 against revision 3 (RUN3, commit 52606b5): every row of the specification is still
 met at every corner, now on the extracted core (the input, the pedestal and the gain stages
 drawn, the array with its Kelvin point, its source vias and its VDD plate). The step's leads
-are 0.8 .. 3.2 ns shorter (ANODE and PB carry the drawn input: note 53); DNL, INL, first
+are 0.9 .. 3.3 ns shorter (ANODE and PB carry the drawn input: note 53); DNL, INL, first
 transition, power and model agreement moved by less than a tenth of their margins. The mirrors'
 wire resistance: PB's and ANODE's gate taps 0.000 mV apart (revision 3 as drawn: 6.96 mV on
 PB, DNL -0.51 LSB at code 14); on the resistive extraction the 15 thresholds at 20 uA, tt have
 DNL 0.034 LSB, against 0.006 on the C-only extraction, but fall progressively above code 7
 (T_14 0.23 LSB low, a gain error of -1.92 % against -0.30 %: doc/ir.md, note 49; its cause is
 open).
-gain_sigma fell to 1.15 % and function_mismatch rose to 12 codes in one sample: the drawn
+gain_sigma fell to 1.16 % and function_mismatch rose to 12 codes in one sample: the drawn
 input's fingers are new mismatch draws (note 52).
 
 The encoder's timing at 125 C is not run: the kit has no 125 C Liberty for sky130_fd_sc_hd
@@ -155,8 +152,8 @@ is written. CODE reads the input from the third CLK edge after RST_N rises (the 
 synchroniser); RST_N low clears CODE at once.
 
 Datasheet figures without a row (extracted core unless named; RUN3 is revision 3's whole run):
-- Step 4 -> 8 LSB, per corner (5 / 20 uA; the whole run): lead 46.9 / 24.6 ns (tt), 54.4 /
-  25.3 ns (ss_cold), 32.9 / 19.7 ns (ff_hot) (RUN3: 49.2 / 25.6, 57.6 / 26.6, 35.1 / 20.5);
+- Step 4 -> 8 LSB, per corner (5 / 20 uA; the whole run): lead 47.0 / 24.6 ns (tt), 54.3 /
+  25.3 ns (ss_cold), 32.8 / 19.6 ns (ff_hot) (RUN3: 49.2 / 25.6, 57.6 / 26.6, 35.1 / 20.5);
   input passes T_7 (t_cross) 47.8 / 30.8, 44.3 / 30.0, 54.2 / 32.2 ns; PB's lag (t_pb)
   27.5 / 12.6, 21.6 / 9.9, 36.7 / 17.4 ns; X[7]'s swing (x7_swing, budget 10 mV) 10.8 /
   12.0, 9.2 / 10.0, 12.7 / 16.8 mV; NB kick 0.29 / 0.45, 0.22 / 0.37, 0.42 / 0.76 mV.
@@ -195,7 +192,7 @@ Datasheet figures without a row (extracted core unless named; RUN3 is revision 3
   65.4 fF with the route to INV1 (k = 0 .. 14); ANODE 375 fF inside the core, PB 2.04 pF
   (note 51). The drawn array inside it: 334.5 x 371.7 um with its gain channel.
 - Wire resistance (R31; signoff/dietra_core.toml and `make ir`, doc/ir.md): at 15 LSB, 20 uA
-  every copy within 1.49 mV (tt) and 1.53 mV (ff_hot) of MPD, most of it each copy's own
+  every copy within 1.50 mV (tt) and 1.53 mV (ff_hot) of MPD, most of it each copy's own
   source resistance at its lower current (note 46), every sink group within 0.24 mV of MNR,
   PB's and ANODE's gate taps 0.000 mV apart; the copies' sources 16 .. 22 mV under the VDD
   pin, the units' 17 .. 19 mV over the VSS pin.
