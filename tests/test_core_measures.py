@@ -7,9 +7,9 @@ Inputs, hand-made in tests/cases/:
   thr_raw_known.txt     an ngspice ascii raw file of a 3-point DC sweep: one PMOS finger's
                         drain current (negative, as ngspice gives it) and one NMOS unit's;
   thr_raw_short.txt     the same cut short; thr_raw_garbled.txt, one value not a number;
-  irtab_rc.log, irtab_c.log  command logs of the two runs of make ir (T_k = k + 0.5 less 0,
-                        0.01, 0.02 LSB in turn, and k + 0.5); irtab_missing.log without t7_lsb,
-                        irtab_twice.log with t7_lsb printed twice;
+  irtab_rc.txt, irtab_c.txt  command logs of the two runs of make ir (T_k = k + 0.5 less 0,
+                        0.01, 0.02 LSB in turn, and k + 0.5); irtab_missing.txt without t7_lsb,
+                        irtab_twice.txt with t7_lsb printed twice;
   gain_no_n1.sch        xschem/dietra_gain.sch without its N1;
   netcaps_known.spice   capacitors on ANODE (150 + 20 fF; one to its own piece, not counted)
                         and PB (30 + 500 fF, pieces and case mixed); netcaps_garbled.spice, a
@@ -144,7 +144,7 @@ class Table(unittest.TestCase):
     def test_known(self):
         with tempfile.TemporaryDirectory() as d:
             out = Path(d) / "ir.md"
-            ir_table.main(["ir_table.py", str(CASES / "irtab_rc.log"), str(CASES / "irtab_c.log"), str(out)])
+            ir_table.main(["ir_table.py", str(CASES / "irtab_rc.txt"), str(CASES / "irtab_c.txt"), str(out)])
             text = out.read_text()
         self.assertIn("| 2 | 2.4800 | 2.5000 | -0.0200 |", text)
         self.assertIn("| 3 | 3.5000 | 3.5000 | +0.0000 |", text)
@@ -152,15 +152,15 @@ class Table(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         with self.assertRaises(ir_table.TableError):
-            ir_table.figures(CASES / "irtab_missing.log")
+            ir_table.figures(CASES / "irtab_missing.txt")
 
     def test_figure_twice_fails(self):
         with self.assertRaises(ir_table.TableError):
-            ir_table.figures(CASES / "irtab_twice.log")
+            ir_table.figures(CASES / "irtab_twice.txt")
 
     def test_missing_log_fails(self):
         with self.assertRaises(ir_table.TableError):
-            ir_table.figures(CASES / "no_such.log")
+            ir_table.figures(CASES / "no_such.txt")
 
 
 class NetCaps(unittest.TestCase):
