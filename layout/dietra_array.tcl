@@ -1123,6 +1123,6 @@ puts $f [format "xprow %.3f %.3f" $SLOTX(0) $YXP]
 foreach pl $VDDPLANES {lassign $pl ya yb; puts $f [format "vddsheet %.3f %.3f %.3f" [expr {$XP0-.5}] $ya $yb]}
 close $f
 puts "unit pitch $PX x $PY um; copy site $CPX x $SH um; C\[k\] wire (MC drain bar to cascode drain) [format %.2f $CWIRE] um for every k"
-writeall force
+writeall force dietra_array
 gds write dietra_array.gds
 quit -noprompt
