@@ -7,8 +7,9 @@ SIGNOFF_VDD and SIGNOFF_IREF set (the netlist holds dietra_input, dietra_gain an
 extracted from its layout). Steps, each an ngspice -b run on one thread in SIGNOFF_DIR:
   1. gain.sp:  15 dietra_gain stages, DC sweep of IN; VM_k = IN where OUT_k crosses VDD/2.
   2. array.sp: dietra_input driving dietra_array, I_REF through the bench's pin model
-     (benches/pins.spice), each C[k] held at VM_k by a source VC<k>, DC sweep of the input
-     current 0 .. 15.5 LSB. i(VC<k>) = copy k - group k; only the array's ports are probed.
+     (benches/pins.spice), the input's cascode bias VGK as in the core (cascode_bias), each
+     C[k] held at VM_k by a source VC<k>, DC sweep of the input current 0 .. 15.5 LSB.
+     i(VC<k>) = copy k - group k; only the array's ports are probed.
   3. fit (see fit_params): beta from groups 0 and 1, alpha(I) from the copies' currents
      (the change from zero input), dI_k from the pedestal residual and copy k's own ratio.
      The 2k+1 structure is the model's: groups 2..14 enter no parameter.
@@ -241,6 +242,27 @@ def gain_deck(env):
     return "\n".join(lines) + "\n"
 
 
+def cascode_bias(root):
+    """The input's cascode bias as the core draws it, without the pedestal's copy into ANODE:
+    the core's pedestal cell (cells/dietra_core.spice, subcircuit dietra_pedestal) less its
+    MPPM, as dietra_vgk_bias PPD ANODE VGK VDD VSS, and the core's MNPD line (its reference
+    unit on NB). The block run sweeps the input block's own current from zero (the model's
+    fit takes the pedestal from the groups' sinks, s0), so P must not flow into ANODE here;
+    VGK = ANODE + Vsg(MPKF) at I_REF/2 as in the core."""
+    core = Path(root, "cells", "dietra_core.spice")
+    ped = subckt(core, "dietra_pedestal")
+    kept = [ln for ln in ped if not ln.strip().lower().startswith("xmppm ")]
+    if len(kept) != len(ped) - 1:
+        raise BenchError(f"{core}: dietra_pedestal has no single XMPPM line")
+    kept[0] = re.sub(r"(?i)^\.subckt\s+dietra_pedestal\b", ".subckt dietra_vgk_bias", kept[0])
+    kept[-1] = ".ends dietra_vgk_bias"
+    mnpd = [ln.split() for ln in subckt(core, "dietra_core") if ln.strip().lower().startswith("xmnpd ")]
+    if len(mnpd) != 1 or [t.lower() for t in mnpd[0][1:5]] != ["ppd", "iref", "vss", "vss"]:
+        raise BenchError(f"{core}: no line XMNPD PPD IREF VSS VSS in dietra_core")
+    return kept + [" ".join(["XMNPD", "ppd", "iref", "0", "0"] + mnpd[0][5:]),
+                   "XPED ppd anode vgk vdd 0 dietra_vgk_bias"]
+
+
 def array_deck(env, vm):
     root = env["root"]
     lines = preamble(env, "DIETRA model bench: input block into the array, C[k] held at VM_k (DC)")
@@ -248,8 +270,9 @@ def array_deck(env, vm):
               "VDD vdd 0 {vdd}",
               "* input current into ANODE",
               "IIN 0 anode 0",
-              "XIREF iref dietra_iref_pin iref={iref}",
-              "XIN anode pb vdd 0 dietra_input",
+              "XIREF iref dietra_iref_pin iref={iref}"]
+    lines += cascode_bias(root)
+    lines += ["XIN anode pb vgk vdd 0 dietra_input",
               "XAR pb iref " + " ".join(f"c{k}" for k in range(NCMP)) + " vdd 0 dietra_array"]
     lines += [f"VC{k} c{k} 0 {vm[k]:.6f}" for k in range(NCMP)]
     i = env["iref"]
@@ -262,11 +285,13 @@ def array_deck(env, vm):
 
 def ramp_deck(env):
     """benches/ramp.spice with its includes made absolute, its own .param vdd/iref and the
-    core's .include replaced by the header, the netlist, the core's subckt and the kit flop."""
+    core's .include replaced by the header, the netlist, the core's subckts (dietra_pedestal,
+    dietra_core) and the kit flop."""
     root = env["root"]
     src = Path(root, "benches", "ramp.spice").read_text().splitlines()
     out = [src[0]]
     out += preamble(env, "DIETRA model bench: the transistor ramp (benches/ramp.spice)")[1:]
+    out += subckt(Path(root, "cells", "dietra_core.spice"), "dietra_pedestal")
     out += subckt(Path(root, "cells", "dietra_core.spice"), "dietra_core")
     out += subckt(Path(env["pdk"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                        "sky130_fd_sc_hd.spice"), "sky130_fd_sc_hd__dfrtp_1")

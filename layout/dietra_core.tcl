@@ -16,7 +16,9 @@
 # Floorplan (y up):
 #   left of the copy rows, at MPD's height: the input mirror; its PB leaves on the right on
 #     met4 straight into the array's PB Kelvin point (MPD's drain bar), its ANODE on the
-#     left on met3 to the ANODE pin, over the pedestal mirror, which adds P there
+#     left on met3 to the ANODE pin, over the pedestal cell, which adds P there and biases
+#     the input's cascodes (VGK, met2 and met1 across the gap; its VSS on met2 over the top
+#     into the input's VSS column)
 #   left of the sink slots, beside the pedestal sinks XP[k] (same device, same row, same
 #     orientation): MNPD; its drain PPD runs to the pedestal mirror
 #   the gain channel (between the clamp band and the cascode rows): gain stage k right of
@@ -103,9 +105,9 @@ proc pinof {cell name} {
 # differ from the GDS its script wrote); their device cells' names are set apart by CELLPREFIX
 foreach c {dietra_array dietra_input dietra_gain dietra_pedestal} {gds read $c.gds}
 foreach c {dietra_array dietra_input dietra_gain dietra_pedestal} {set BB($c) [cellbb $c]}
-foreach p {ANODE PB VDD VSS} {set PIN(dietra_input,$p) [pinof dietra_input $p]}
+foreach p {ANODE PB VGK VDD VSS} {set PIN(dietra_input,$p) [pinof dietra_input $p]}
 foreach p {IN OUT VDD VSS} {set PIN(dietra_gain,$p) [pinof dietra_gain $p]}
-foreach p {PPD ANODE VDD} {set PIN(dietra_pedestal,$p) [pinof dietra_pedestal $p]}
+foreach p {PPD ANODE VGK VSS VDD} {set PIN(dietra_pedestal,$p) [pinof dietra_pedestal $p]}
 
 cellname create dietra_core
 load dietra_core
@@ -174,6 +176,21 @@ lassign [at $OPED $PIN(dietra_pedestal,VDD)] xpv ypv
 set XLE [expr {$XPED - $EDGE}]                 ;# the core's left edge
 hline metal3 $XLE [expr {$xan + 0.2}] $yan 0.4
 v2 [expr {$xpa - 0.2}] $ypa
+# VGK: the pedestal's pad (met2, right edge) 1 um into the gap, a via1, met1 to the input's
+# VGK pin (met1 at its left edge; the input's VSS column is met2 there)
+lassign [at $OPED $PIN(dietra_pedestal,VGK)] xpg ypg
+lassign [at $OIN $PIN(dietra_input,VGK)] xig yig
+set xgg [expr {$XPED + $WPED + 1.2}]
+hline metal2 [expr {$xpg - 0.2}] [expr {$xgg + 0.18}] $ypg 0.36
+v1 $xgg $ypg
+vline metal1 $xgg [expr {min($ypg,$yig) - 0.18}] [expr {max($ypg,$yig) + 0.15}] 0.36
+hline metal1 $xgg [expr {$xig + 0.2}] $yig 0.3
+# VSS: the pedestal's VSS stub (met2, top edge) up 1 um, right into the input's VSS column
+lassign [at $OPED $PIN(dietra_pedestal,VSS)] xps yps
+lassign [at $OIN [list 0.6 0]] xiv0 yiv0
+set yvss [expr {$yps + 1.3}]
+vline metal2 $xps [expr {$yps - 0.2}] [expr {$yvss + 0.18}] 0.36
+hline metal2 [expr {$xps - 0.18}] $xiv0 $yvss 0.36
 
 # ----------------------------------------------------------------------------------------
 # MNPD beside the pedestal sinks XP[k]: the same unit, the same row and orientation, left of

@@ -17,7 +17,7 @@ XSCHEM_DIR := build/xschem
 XSCHEM_CELLS := dietra_input dietra_copy dietra_unit dietra_gain
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_DIR)/%.spice)
 
-XSCHEM_PORTS_dietra_input := ANODE PB VDD VSS
+XSCHEM_PORTS_dietra_input := ANODE PB VGK VDD VSS
 XSCHEM_PORTS_dietra_copy := D PB VDD
 XSCHEM_PORTS_dietra_unit := D NB VSS
 XSCHEM_PORTS_dietra_gain := IN OUT VDD VSS

@@ -666,3 +666,81 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     is whole (282), and the core's strap joins the plate; DRC and LVS clean. It moved the
     resistive thresholds' gain by -0.13 % (note 49), kept for the lower source resistance; the
     whole run RUN4's figures are of the circuit before it (README, Results).
+
+## The top codes after a climb: the input mirror's drain levels matched
+
+Runs: `signoff sim signoff/dietra.toml climb` (benches/climb.spice) on the extracted core and
+with `--schematic`; scratch copies of those runs' folders with other cells and node saves
+(ngspice in the hsa mode that signoff uses), and a scratch DC deck of the schematic core (an
+ideal input at (k + 0.5) I_REF, k = 0 .. 14, every device current of the input mirror, copy k,
+MPD and group k read out, each pair's ratio error at level k), all under build/scr/ (not
+committed). "e_in" is MNM's current against 8 x MNI's, "e_cp" copy k's against an MPD finger's,
+"e_sk" group k's against its units' worth of MNR; each is a threshold error of the opposite
+sign in LSB x (k + 0.5 + P).
+
+55. **The staircase's late reads hid a fault at ff_hot, 5 uA.** The function bench holds each
+    level 1 us and reads its last two edges. The climb bench (row function_climb) goes from
+    the dark to 12, 13 and 14 LSB at 600 ns a level, holds 14 LSB for 1.6 us, rises to 15.25 and
+    falls back to 14, and reads every edge but the first of each level. On the extracted core
+    of commit cb29465 it read 14 wrong codes at ff_hot, 5 uA: levels 12, 13 and 14 one code
+    high from 350 ns to 1.35 us after the climb reached them, and 14 again on the way down
+    (0 at the other five corner and I_REF pairs on the schematic). Two causes: (a) the
+    thresholds sit low by a systematic gain error, T_14 at 14.08 LSB by a DC sweep of the
+    extracted core (note 49's method; ramp gain error -2.83 %); (b) the flips below a level
+    disturb two bias lines that recover over microseconds, both lowering the thresholds
+    further: VCP, the copy cascodes' gate (23 cascodes of 120 / 1 um on a 1 / 2 um diode at
+    I_REF/2), +88 mV 350 ns after the step out of the dark and still +47 mV 1.55 us after it
+    (the copy's ratio moves about +1 % per 0.1 V of VCP at ff_hot), and VK, the keepers' gate
+    (I_REF/190), +146 mV and still +28 mV after 5 us (schematic, ff_hot, 5 uA). 350 ns into
+    level 14 C[14] stood just over INV1's trip (0.844 V against 0.835 V, schematic), where the
+    keeper and the flop's sampling decide: the same schematic deck read 9 wrong codes in
+    ngspice's hsa mode, as signoff runs it, and 1 without it.
+56. **Where the gain error at ff_hot comes from.** The DC deck at level 14, ff_hot, 5 uA
+    (schematic): e_in +1.54 %, e_cp +1.03 %, e_sk +0.19 % (T_14 14.10 LSB, gain -2.18 %); at
+    20 uA +1.45 / +0.69 / +0.43 % (-1.56 %); at tt, 5 uA +0.90 / +0.14 / +0.17 %; at ss_cold,
+    20 uA -0.57 / -0.01 / +0.17 % (+0.86 %). MNI and MNM sit under their self-cascodes at Vds
+    0.12 .. 0.15 V at 125 C, at the triode edge, where their current moves about 0.09 % per mV
+    of drain; MNMC's drain is PB (1.51 V at level 14), MNIC's is ANODE (0.57 V), and MNMC's
+    finite output resistance passes 17 mV of that 0.94 V to MNM's drain. Two ideal experiments
+    (controlled sources in the scratch deck only): MNMC's drains held at V(ANODE) brought the
+    gain at ff_hot to -0.68 / -0.27 % (5 / 20 uA); the MPD cascodes' drains held at INV1's trip
+    level, as the copy cascodes' are at the trip, -1.22 / -0.86 %. The copy's share comes from
+    the same Vsd at the triode edge (Vsg(MPD) 0.47 V leaves MPD and its cascode 0.27 and 0.20
+    V); the bias diode of VCP at 1 / 1, 1 / 4, 2 / 2 and 0.5 / 2 um (from 1 / 2) moved e_cp at
+    level 14 between 0.96 and 2.02 % but no lower, and 1 / 4 took the copy cascode's
+    saturation edge 0.13 V down at ss_cold, 20 uA, where the clamp's window is short already
+    (note 36): not taken.
+57. **The fix: cascodes that hold MNIC's and the MNMCs' drains at one level (attempt 1 at
+    function_climb, attempt 6 at gain_error).** A cascode MNIK (lvt, 20 / 0.5 um) between
+    ANODE and MNIC's drain A3, and MNMK = 8 x MNIK (160 / 0.5 um) between PB and the MNMCs'
+    drains M3, both gates on VGK = ANODE + Vsg(MPKF): MPKF is a 4 / 0.5 um lvt PMOS follower
+    (gate ANODE, drain VSS) fed I_REF/2 by MPKS, a third copy of the pedestal's diode MPPD.
+    With equal current densities A3 = M3 whatever PB does, so MNIC and MNMC see one terminal
+    set and MNI and MNM one Vds. Tried on the way (scratch DC deck, schematic): the pedestal
+    itself through an NMOS diode on ANODE as VGK's source (VGK = ANODE + Vgs at P) choked
+    MPPM at ss_cold and tt, 20 uA (P 20 to 65 % short: VGK 1.37 .. 1.49 V at 1.62 V); MNMK
+    alone on the output side left M3 0.16 V under ANODE at level 14 (e_in -0.44 % at ff_hot,
+    5 uA). The pair on both legs: e_in within +0.11 .. -0.34 % at level 14 at every corner
+    (the -0.34 % at ss_cold, 20 uA, where PB, 0.59 V, sits under ANODE and MNMK is in triode)
+    and the DC gain at ff_hot -0.73 / -0.36 % (5 / 20 uA), tt -0.07 / +0.19 %, ss_cold +0.11 /
+    +0.59 % (from -2.18 / -1.56, -0.86 / -0.09, +0.07 / +0.86 %). On the extracted core the
+    DC sweep at ff_hot, 5 uA gives T_14 14.31 LSB (from 14.08), gain -0.84 % (from -2.34 %);
+    the ramp's gain error there -1.13 % (from -2.83 %) and at ss_cold, 20 uA +0.29 % (from
+    +0.53 %). The climb reads 0 wrong codes at every corner and I_REF on the extracted core,
+    and 350 ns into level 14 C[14] sits 76 mV under INV1's trip (schematic, ff_hot, 5 uA).
+    Drawn: a row under the input's grid (MNIK at the left by the ANODE pin, MNMK at the right
+    by a new M3 column and the PB column; the input 87.9 x 53.9 um from 80.0 x 41.6 um), MPKS
+    and MPKF in a second row of the pedestal cell (19.2 x 13.1 um); the core 464.7 x 377.7 um
+    (0.1755 mm2, from 0.1725), DRC and LVS clean, 20 devices more. Costs: I_REF/2 more supply
+    current (18 uW at 20 uA); 2 um2 of MPKF's gate on ANODE; the step's lead at ff_hot, 5 uA
+    32.8 -> 27.5 ns and at 20 uA 19.6 -> 16.3 ns, because T_7 now sits near its ideal 7.5 LSB
+    and the 8 LSB input has 0.5 LSB of overdrive, not 0.7 (the lead's budget of 30 ns at
+    ff_hot, 5 uA is missed; the row step_code, code 8, holds). PB loses the MNMCs' drains
+    (0.23 pF of diffusion) for MNMK's (0.02 pF). The diode loop gains no stage of its own:
+    MNIK carries the diode's current, and VGK moves A3 only through MNIC's output resistance.
+58. **The bias lines' memory after the fix (not changed).** Schematic climbs at ff_hot, 5 uA
+    with VCP's bias at 4 and 8 times its current (diode and units widened alike) and VK's MIM
+    at 4 times: C[14]'s distance under the trip 350 ns into level 14 76 mV (the fix alone),
+    86 mV (VCP x 4), 97 mV (VCP x 8 and VK's MIM x 4). Not taken: the fix alone reads no wrong
+    code at any corner on the extracted core, VCP's bias at 4 x costs 54 uW at 20 uA (the power
+    row has 0.24 mW left), and a wider diode moves VCP's level and with it e_cp.
