@@ -89,7 +89,7 @@ row; *low* a figure or a check of the process.
      - Budget MNM's margin over ss_cold and ss / 1.62 V / 125 C; self-cascoded MNI and MNM
      - anode bench (mnm_margin_v: the MNMC output's margin over Vdsat), ss_cold and the
        crossing ss_lowv_hot
-     - RUN, ss_cold, 20 uA, 320 uA: V(ANODE) 0.780 V, the MNMC output 0.409 V over Vdsat; crossing ss / 1.62 V / 125 C (schematic): 0.711 V and 0.52 V. MNM itself sits near its Vdsat by design of the self-cascode
+     - RUN, ss_cold, 20 uA, 320 uA: V(ANODE) 0.780 V, the MNMC output 0.409 V over Vdsat; crossing ss / 1.62 V / 125 C (schematic): 0.711 V and 0.52 V. MNM itself sits near its Vdsat by design of the self-cascode. With the input's cascodes (note 57; `make anode-margins`, schematic, 320 uA, 20 uA): MNMC's drain M3 0.33 / 0.34 / 0.17 V over its Vdsat at ss_cold / tt / ff_hot; MNMK in triode at ss_cold (PB 0.57 V, under ANODE's 0.78 V: -0.16 V), saturated at tt and ff_hot (0.13, 0.57 V)
    * - R8
      - Power's sign, and DNL or INL as a signed maximum
      - medium

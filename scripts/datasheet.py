@@ -83,7 +83,9 @@ PINS = {
              "(the cascoded NMOS diode MNR; NB = IREF)"),
     "CLK": ("in", "digital", "retiming clock, 5 MHz; CODE is sampled on its rising edge"),
     "RST_N": ("in", "digital", "reset, active low: CODE goes to 0 at once; released through a "
-              "two-flop synchroniser, CODE reads the input from the third CLK edge after RST_N rises"),
+              "two-flop synchroniser, CODE reads the input from the third CLK edge after RST_N rises. "
+              "After VDD and I_REF are applied, CODE is valid only once NB has charged from I_REF, "
+              "which takes microseconds at 5 uA because of NB's 40 pF; until then it reads high"),
     "CODE0": ("out", "digital", "code bit 0 (LSB), valid one encoder delay after CLK rises"),
     "CODE1": ("out", "digital", "code bit 1"),
     "CODE2": ("out", "digital", "code bit 2"),

@@ -584,8 +584,7 @@ gain stages (build/irmine/, not committed). Figures at tt, 20 uA unless named.
     +0.05 .. +0.86 % more and the group +0.24 .. -0.63 % less than on the C-only extraction
     (the group's deviation turns negative from k = 9), while the IR bench at 15 LSB shows
     every group within 0.24 mV of MNR and copy 14 within 0.04 mV of MPD: the level-dependent
-    part of this is not found yet (open: next, each group's units against MNR and each copy
-    against MPD at every level of the sweep). The input mirror's met5 VSS plate (note 54)
+    part comes from the drains (note 59). The input mirror's met5 VSS plate (note 54)
     moved the resistive gain from -1.79 to -1.92 % (T_14 -0.207 -> -0.226 LSB). The gain row
     gain_error is judged on the C-only extraction and is open already (signoff/pending).
 50. **What the drawn core costs a transient (R33).** The step deck at tt, 20 uA, run by hand
@@ -744,3 +743,21 @@ sign in LSB x (k + 0.5 + P).
     86 mV (VCP x 4), 97 mV (VCP x 8 and VK's MIM x 4). Not taken: the fix alone reads no wrong
     code at any corner on the extracted core, VCP's bias at 4 x costs 54 uW at 20 uA (the power
     row has 0.24 mW left), and a wider diode moves VCP's level and with it e_cp.
+59. **Note 49's level-dependent thresholds on the resistive extraction: the drains, not the
+    gates.** `make ir` on commit 4f990d6 (doc/ir.md, tt, 20 uA): resistive gain -1.66 % against
+    +0.02 % C-only, T_14 0.234 LSB low; at ff_hot, 5 uA the same DC sweep on the resistive
+    extraction gives T_14 14.20 LSB (C only 14.31), gain -1.56 %. Each pair's ratio at its
+    own level (scratch operating points on both extractions, tt, 20 uA, levels 3, 7, 11, 14):
+    MNM against 8 x MNI +0.07 .. +0.09 % on both (the input's cascodes hold); copy k against
+    MPD +0.14, +0.18, +0.59, +0.95 % resistive against +0.02 .. +0.08 % C-only; group k
+    against MNR +0.26, +0.07, -0.14, -0.58 % against +0.04 %. The IR row compares gate-source
+    voltages only, and those match (note 46); the drains do not. From the IR bench's own
+    operating point (15 LSB, tt, 20 uA, every node of the resistive extraction): the units'
+    mean Vds stands from +13.3 mV (group 0) to -16.4 mV (group 14) off MNR's, and within group
+    14 it spans 30 mV (229 .. 259 mV) along its X[14] strap; MPD's eight fingers share one
+    source level (within 0.5 mV) but their drains on PD spread over 111 mV (1.327 .. 1.438 V),
+    while copy 14's Vsd is 4.9 mV over MPD's mean. The units sit at Vdsat + 50 mV by design
+    (R27) and MPD at 0.38 V of Vsd, both where a drain's move changes the current. Not mended
+    in this revision: the next lever is the array's X[k] straps and MNR's XM line (each group's
+    units fed from its cascode's source along one strap) and the PD wiring between MPD's
+    fingers and their cascodes (signoff/pending, ir_mirror).
