@@ -31,6 +31,11 @@ VPH ph 0 PWL(0 1 {tfall} 1 {tfall+1n} 0.25)
 XSIPM anode_s cath ph dietra_sipm lsb={iref}
 * 0 V ammeter between the detector model and the pin
 VAM anode_s anode 0
+* a DC path of its own for the detector's side of the ammeter (1 TOhm: 0.6 pA, 1e-7 LSB):
+* ngspice's operating point with KLU left this node, which the SiPM model reaches only
+* through capacitors and the 0 V ammeter, up to 3 V off ANODE, and the transient's first
+* step then emptied the model's capacitors into ANODE (design note 60)
+RDC anode_s 0 1T
 XIREF iref dietra_iref_pin iref={iref}
 XDUT anode iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd 0 dietra_core
 XLOAD t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddb dietra_t_load

@@ -31,6 +31,11 @@ VPH ph 0 PWL(0 4 {tedge-lead} 4 {tedge-lead+1n} 8 {tedge+200n-lead} 8 {tedge+200
 XSIPM anode_s cath ph dietra_sipm lsb={iref}
 * 0 V ammeter between the detector model and the pin
 VAM anode_s anode 0
+* a DC path of its own for the detector's side of the ammeter (1 TOhm: 0.6 pA, 1e-7 LSB):
+* ngspice's operating point with KLU left this node, which the SiPM model reaches only
+* through capacitors and the 0 V ammeter, up to 3 V off ANODE, and the transient's first
+* step then emptied the model's capacitors into ANODE (design note 60)
+RDC anode_s 0 1T
 XIREF iref dietra_iref_pin iref={iref}
 VCK ckp 0 PULSE(0 {vdd} 99.5n 1n 1n 99n 200n)
 VRS rsp 0 PWL(0 0 1u 0 1.001u {vdd})

@@ -404,6 +404,12 @@ row; *low* a figure or a check of the process.
      - 2,109 devices (met: 2,151). The step at tt, 20 uA, both on one loaded machine:
        revision 3's netlist 111 s, revision 4's 139 s (+26 %), of which the input's fingers
        about 17 points (the same with the schematic input: 120 s). CI: see the budget table
+   * - R34
+     - Climb to 14 LSB at ff_hot, 5 uA: levels 12 to 14 one code high
+     - high
+     - Cascodes MNIK, MNMK: MNI and MNM at one drain level (notes 55-58)
+     - function_climb
+     - RUN5: 0 wrong codes (before: 14)
    * - C1
      - Random gain error of MNR, MNI, MNM, MPD not budgeted (second review)
      - high

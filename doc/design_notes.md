@@ -761,3 +761,20 @@ sign in LSB x (k + 0.5 + P).
     in this revision: the next lever is the array's X[k] straps and MNR's XM line (each group's
     units fed from its cascode's source along one strap) and the PD wiring between MPD's
     fingers and their cascodes (signoff/pending, ir_mirror).
+60. **An operating point that broke a 0 V source (ngspice with KLU).** The first clean-clone CI
+    of the cascoded input (commit 5944f5c) failed dnl, inl, first_transition and
+    model_agreement: in 5 of the 48 ramp samples (ss_cold, 20 uA, samples 1, 2, 8; tt, 20 uA,
+    sample 4; ss_cold, 5 uA, sample 3) and in the model bench's ramp at ss_cold, 20 uA (no
+    mismatch), T_0 .. T_3 read 1 to 5 LSB off with 2 to 8 extra crossings. Cause: in the decks
+    that put the 0 V ammeter VAM between the SiPM model and ANODE, the node on the detector's
+    side (anode_s) is reached only through VAM and the model's capacitors and 236 kOhm cells;
+    with KLU, ngspice's operating point (after its dynamic gmin stepping, in and out of the hsa
+    mode) left it at 0.57, 1.14 or 3.65 V while ANODE sat at 0.62 V, a 0 V source with up to
+    3 V across it (the sparse solver gave anode_s = ANODE). At the transient's first step (4 fs)
+    the constraint comes back and the model's 2.2 pF empty into ANODE: it jumped to 1.04 V,
+    the lower comparators flipped and the ramp read their first rise there. Each run jumps one
+    way or the other (the passing ones 0.04 V down); the new input's netlist changed which
+    runs jump up. Fix: a 1 TOhm resistor from anode_s to ground in each such deck (ramp, step,
+    fall, first, keeper; 0.6 pA against the 5 uA LSB): the operating point then puts anode_s
+    on ANODE, and the six failing runs read T_0 0.47 .. 0.52 LSB, no extra crossing, DNL
+    0.01 .. 0.10 LSB.
